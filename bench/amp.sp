@@ -1,0 +1,13 @@
+* ratchop gain at 1 kHz, 2 mV input, from enable
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include harness.sp
+.param vin=2m
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 50n 1.2m 0 100n
+let vod = v(outp)-v(outn)
+wrdata wave.txt vod
+.endc
+.end

@@ -1,0 +1,125 @@
+clkgen phase sets, dead time, overlap, skew and reset release
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/clkgen.sp
+.param vdd=1.8
+
+* SUPPLY AND DRIVE
+vdd vdd 0 {vdd}
+vck ck_src 0 pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
+rck ck_src ck 100
+vrst rst_src 0 pwl(0 {vdd} 15u {vdd} 15.002u 0)
+rrst rst_src rst 100
+
+xdut ck rst q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd 0 clkgen
+
+* SWITCH GATE LOADS
+cq1 q1 0 60f
+cq1b q1b 0 60f
+cq2 q2 0 60f
+cq2b q2b 0 60f
+cp1 p1 0 80f
+cp1b p1b 0 80f
+cp2 p2 0 80f
+cp2b p2b 0 80f
+cf1 f1 0 150f
+cf1b f1b 0 150f
+cf2 f2 0 150f
+cf2b f2b 0 150f
+
+.control
+* Tight truncation control keeps the sub-ns crossing times within 10 ps of a 50 ps fixed step.
+option trtol=1
+save ck rst q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd i(vdd)
+tran 1n 40u
+
+meas tran vsupply find v(vdd) at=1u
+let half = vsupply/2
+let low = 0.1*vsupply
+let high = 0.9*vsupply
+
+* Crossing times at the falling ck edge (20 us, window a) and the rising one (25 us, window b).
+foreach line q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b
+  meas tran ta_$line when v($line)=$&half cross=1 td=19u
+  meas tran tb_$line when v($line)=$&half cross=1 td=24u
+  meas tran la_$line when v($line)=$&low cross=1 td=19u
+  meas tran ha_$line when v($line)=$&high cross=1 td=19u
+  meas tran lb_$line when v($line)=$&low cross=1 td=24u
+  meas tran hb_$line when v($line)=$&high cross=1 td=24u
+end
+
+* DEAD TIME AND OVERLAP
+let dead_q_ns = 1e9*(ta_q2 - ta_q1)
+if tb_q1 - tb_q2 < ta_q2 - ta_q1
+  let dead_q_ns = 1e9*(tb_q1 - tb_q2)
+end
+let dead_p_ns = 1e9*(ta_p2 - ta_p1)
+if tb_p1 - tb_p2 < ta_p2 - ta_p1
+  let dead_p_ns = 1e9*(tb_p1 - tb_p2)
+end
+let overlap_f_min_ns = 1e9*(ta_f1 - ta_f2)
+let overlap_f_max_ns = 1e9*(tb_f2 - tb_f1)
+if tb_f2 - tb_f1 < ta_f1 - ta_f2
+  let overlap_f_min_ns = 1e9*(tb_f2 - tb_f1)
+  let overlap_f_max_ns = 1e9*(ta_f1 - ta_f2)
+end
+
+* SKEW AND EDGES
+let skew_ns = 0
+let edge_ns = 0
+foreach pair q1 q2 p1 p2 f1 f2
+  let skew_a = 1e9*abs(ta_$pair - ta_{$pair}b)
+  let skew_b = 1e9*abs(tb_$pair - tb_{$pair}b)
+  if skew_a > skew_ns
+    let skew_ns = skew_a
+  end
+  if skew_b > skew_ns
+    let skew_ns = skew_b
+  end
+end
+foreach line q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b
+  let edge_a = 1e9*abs(ha_$line - la_$line)
+  let edge_b = 1e9*abs(hb_$line - lb_$line)
+  if edge_a > edge_ns
+    let edge_ns = edge_a
+  end
+  if edge_b > edge_ns
+    let edge_ns = edge_b
+  end
+end
+
+* RESET HOLD AND RELEASE
+meas tran reset_q_min min v(q1) from=1u to=14.9u
+meas tran reset_q2_min min v(q2) from=1u to=14.9u
+meas tran reset_qb_max max v(q1b) from=1u to=14.9u
+meas tran reset_q2b_max max v(q2b) from=1u to=14.9u
+meas tran hold_q1_min min v(q1) from=14.9u to=19.9u
+meas tran t_rst when v(rst)=$&half fall=1
+meas tran t_release_q1 when v(q1)=$&half fall=1 td=14u
+meas tran t_release_q2 when v(q2)=$&half fall=1 td=14u
+let t_release = t_release_q1
+if t_release_q2 < t_release_q1
+  let t_release = t_release_q2
+end
+let rst_release_ns = 1e9*(t_release - t_rst)
+let reset_droop_v = vsupply - reset_q_min
+if vsupply - reset_q2_min > reset_droop_v
+  let reset_droop_v = vsupply - reset_q2_min
+end
+if reset_qb_max > reset_droop_v
+  let reset_droop_v = reset_qb_max
+end
+if reset_q2b_max > reset_droop_v
+  let reset_droop_v = reset_q2b_max
+end
+let release_dip_v = vsupply - hold_q1_min
+
+* SUPPLY CURRENT
+meas tran supply_avg avg i(vdd) from=19.95u to=39.95u
+meas tran static_avg avg i(vdd) from=27u to=29u
+let supply_ua = -1e6*supply_avg
+let static_na = -1e9*static_avg
+
+print dead_q_ns dead_p_ns overlap_f_min_ns overlap_f_max_ns rst_release_ns skew_ns edge_ns
+print reset_droop_v release_dip_v supply_ua static_na
+.endc
+.end

@@ -1,0 +1,36 @@
+* Shared bench fixture: supply, bridge, clock, enable, trim pins and loads.
+.include ../netlist/ratchop.sp
+
+.param vdd=1.8 per=10u tclk=2.5u ten=1u vin=0 fin=1k vdc=0 code0=0 code1=0 code2=0 code3=0 code4=0 duty=0.5
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* BRIDGE
+* 500 Ohm a side from the mid-rail common mode; vdc and the sine are split
+* evenly between the two arms.
+vcm cm 0 {vdd/2}
+vbrp brp cm dc {vdc/2} sin(0 {vin/2} {fin} 0)
+vbrn brn cm dc {-vdc/2} sin(0 {-vin/2} {fin} 0)
+rbrp brp inp 500
+rbrn brn inn 500
+
+* CLOCK AND ENABLE
+* 100 Ohm source, 2 ns edges.
+vclk clks 0 pulse(0 {vdd} {tclk} 2n 2n {duty*per-2n} {per})
+rclk clks clk 100
+ven ens 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
+ren ens en 100
+
+* TRIM PINS
+vt0 t0 0 {code0*vdd}
+vt1 t1 0 {code1*vdd}
+vt2 t2 0 {code2*vdd}
+vt3 t3 0 {code3*vdd}
+vt4 t4 0 {code4*vdd}
+
+* LOADS
+cloadp outp 0 5p
+cloadn outn 0 5p
+
+xdut vdd 0 inp inn outp outn clk en t0 t1 t2 t3 t4 ratchop

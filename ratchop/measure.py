@@ -1,0 +1,202 @@
+import math
+
+import numpy as np
+
+
+# WAVEFORM FILES
+
+def read_table(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as file:
+            lines = [line.split() for line in file if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: {error}") from error
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    header = [name.lower() for name in lines[0]]
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than 2 rows")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise ValueError(f"{path}:{number}: {len(row)} fields, header has {len(header)}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite value")
+
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: time is not increasing")
+
+    table = {"time": time}
+    for name in names:
+        if name.lower() not in header:
+            raise ValueError(f"{path}: no column {name}")
+        table[name] = data[:, header.index(name.lower())]
+    return table
+
+
+# WINDOWS
+
+def _window(time, value, start, stop):
+    """The samples inside [start, stop], with interpolated end points."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be equal arrays of 2 or more points")
+    if not stop > start:
+        raise ValueError(f"empty window {start} to {stop}")
+    # A window that ends on the last sample can overshoot it by rounding.
+    slack = 1e-9 * (stop - start)
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise ValueError(f"window {start} to {stop} leaves the data ({time[0]} to {time[-1]})")
+
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_value = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return window_time, window_value
+
+
+def _mean(time, value, start, stop):
+    window_time, window_value = _window(time, value, start, stop)
+    area = np.sum(np.diff(window_time) * (window_value[1:] + window_value[:-1]) / 2)
+    return area / (stop - start)
+
+
+def fourier_component(time, value, frequency, start, cycles):
+    """Complex amplitude of the component at frequency over whole cycles from start.
+
+    The phase is taken against exp(j*2*pi*frequency*t) on the absolute time axis.
+    """
+    if frequency <= 0 or cycles < 1 or int(cycles) != cycles:
+        raise ValueError("frequency must be positive and cycles a whole number")
+    stop = start + cycles / frequency
+    t, v = _window(time, value, start, stop)
+    omega = 2 * math.pi * frequency
+
+    # Integrated by parts, exact for the piecewise-linear waveform. The
+    # segment term uses sinc so that femtosecond steps lose no precision.
+    step = np.diff(t)
+    middle = (t[1:] + t[:-1]) / 2
+    segments = np.sum(np.diff(v) * np.exp(-1j * omega * middle) * np.sinc(omega * step / (2 * math.pi)))
+    ends = v[-1] * np.exp(-1j * omega * stop) - v[0] * np.exp(-1j * omega * start)
+    integral = (ends - segments) / (-1j * omega)
+
+    return integral * 2 / (stop - start)
+
+
+def fourier_amplitude(time, value, frequency, start, cycles):
+    """Amplitude of the component at frequency over whole cycles from start."""
+    return abs(fourier_component(time, value, frequency, start, cycles))
+
+
+def period_averages(time, value, period, start, count):
+    """Mean over each of count consecutive periods from start."""
+    if period <= 0 or count < 1:
+        raise ValueError("period must be positive and count at least 1")
+    return np.array([_mean(time, value, start + index * period, start + (index + 1) * period)
+                     for index in range(count)])
+
+
+def ripple_pp(time, value, start, stop):
+    _, window_value = _window(time, value, start, stop)
+    return float(window_value.max() - window_value.min())
+
+
+# FIGURES
+
+def settling_time(times_of_periods, averages, final, tolerance):
+    """End time of the first period average of the final run inside the band."""
+    times_of_periods = np.asarray(times_of_periods, dtype=float)
+    averages = np.asarray(averages, dtype=float)
+    if averages.size == 0 or times_of_periods.shape != averages.shape:
+        raise ValueError("need equal, non-empty lists of times and averages")
+    if np.any(np.isnan(averages)):
+        raise ValueError("nan in averages")
+
+    outside = np.flatnonzero(np.abs(averages - final) > tolerance * abs(final))
+    if outside.size == 0:
+        return float(times_of_periods[0])
+    if outside[-1] == averages.size - 1:
+        raise ValueError(f"never settled: last average {averages[-1]} against {final}")
+    return float(times_of_periods[outside[-1] + 1])
+
+
+def _loglog(frequency, psd, points):
+    return np.exp(np.interp(np.log(points), np.log(frequency), np.log(psd)))
+
+
+def chopped_noise(frequency, front_psd, back_psd, chopping_frequency, band=(10.0, 1000.0), harmonics=9):
+    """Chopped input-referred noise density in V/rtHz from one-phase PSDs in V^2/Hz."""
+    frequency = np.asarray(frequency, dtype=float)
+    front_psd = np.asarray(front_psd, dtype=float)
+    back_psd = np.asarray(back_psd, dtype=float)
+    low, high = band
+    if not (frequency.shape == front_psd.shape == back_psd.shape) or frequency.size < 2:
+        raise ValueError("frequency and PSDs must be equal arrays of 2 or more points")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError("frequency grid must be positive and increasing")
+    if not (np.all(front_psd > 0) and np.all(back_psd > 0)):
+        raise ValueError("PSDs must be positive")
+    if harmonics < 1 or not 0 < low < high:
+        raise ValueError("bad band or harmonics")
+    if frequency[0] > low or frequency[-1] < max(high, harmonics * chopping_frequency):
+        raise ValueError(f"grid {frequency[0]} to {frequency[-1]} Hz misses the band or the harmonics")
+
+    # front devices folded from the odd harmonics
+    orders = np.arange(1, harmonics + 1, 2)
+    weights = 8 / (math.pi**2 * orders**2)
+    folded = np.sum(weights * _loglog(frequency, front_psd, orders * chopping_frequency))
+
+    # cascodes averaged over the band
+    grid = np.geomspace(low, high, 2001)
+    grid = np.union1d(grid, frequency[(frequency > low) & (frequency < high)])
+    back = _loglog(frequency, back_psd, grid)
+    baseband = np.sum(np.diff(grid) * (back[1:] + back[:-1]) / 2) / (high - low)
+
+    return math.sqrt(folded + baseband)
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees at the highest frequency where |loop_gain| falls through 1.
+
+    loop_gain is the complex return ratio with the loop's own inversion taken out,
+    so a stable loop has a phase near 0 well below its crossover.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.shape != loop_gain.shape or frequency.size < 2:
+        raise ValueError("frequency and loop gain must be equal arrays of 2 or more points")
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(loop_gain)):
+        raise ValueError("bad frequency grid or loop gain")
+    magnitude = np.log(np.abs(loop_gain))
+    falling = np.flatnonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))
+    if falling.size == 0:
+        raise ValueError("the loop gain never falls through 1")
+    index = falling[-1]
+
+    # log-frequency interpolation of the crossing, phase unwrapped up to it
+    share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    phase = np.unwrap(np.angle(loop_gain[: index + 2]))
+    phase = phase - 2 * math.pi * round(phase[0] / (2 * math.pi))
+    crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
+    crossing = math.exp(math.log(frequency[index]) + share * math.log(frequency[index + 1] / frequency[index]))
+    return 180 + math.degrees(crossing_phase), crossing
+
+
+def worst(values, direction):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or np.any(np.isnan(values)):
+        raise ValueError("need a non-empty list without nan")
+    if direction == "max":
+        return float(values.max())
+    if direction == "min":
+        return float(values.min())
+    if direction == "abs":
+        return float(values[np.argmax(np.abs(values))])
+    raise ValueError(f"unknown direction {direction}")

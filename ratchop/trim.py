@@ -1,0 +1,66 @@
+import math
+import operator
+
+# Every current is counted positive into jp, like the DAC's positive codes.
+# A positive offset_current is therefore cancelled by a negative code (t4 = 1,
+# current into jn), and the residual input offset is
+#     Vres = (offset_current + code * step) / gm
+
+CODES = range(-15, 16)
+
+
+# CODE AND BITS
+
+def code_to_bits(code):
+    """Sign-magnitude code to (t0, t1, t2, t3, t4)."""
+    try:
+        code = operator.index(code)
+    except TypeError as error:
+        raise ValueError(f"code {code!r} is not an integer") from error
+    if code not in CODES:
+        raise ValueError(f"code {code} outside -15..15")
+    magnitude = abs(code)
+    return tuple((magnitude >> bit) & 1 for bit in range(4)) + (int(code < 0),)
+
+
+def bits_to_code(bits):
+    bits = tuple(bits)
+    if len(bits) != 5 or any(bit not in (0, 1) or isinstance(bit, float) for bit in bits):
+        raise ValueError(f"bits {bits!r} are not five 0/1 values")
+    magnitude = sum(int(bit) << index for index, bit in enumerate(bits[:4]))
+    return -magnitude if bits[4] else magnitude
+
+
+# RIPPLE MODEL
+
+def ripple_model(code, offset_current, step, gm, f_cl, beta, f_ch):
+    """Peak-to-peak differential output ripple (V) left by the residual offset."""
+    code_to_bits(code)
+    for name, value in (("step", step), ("gm", gm), ("f_cl", f_cl), ("beta", beta), ("f_ch", f_ch)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} = {value} must be positive")
+    if not math.isfinite(offset_current):
+        raise ValueError(f"offset_current = {offset_current}")
+
+    residual = (offset_current + code * step) / gm
+    return math.pi * f_cl * abs(residual) / (beta * f_ch)
+
+
+# PRODUCTION TRIM
+
+def choose_code(ripple_of_code):
+    """Code of least ripple over all 31 codes, inputs shorted, as (code, ripple)."""
+    # Codes are tried in order of magnitude, so a tie keeps the smaller one.
+    order = sorted(CODES, key=abs)
+    best_code, best_ripple = None, math.inf
+    for code in order:
+        ripple = float(ripple_of_code(code))
+        if not (math.isfinite(ripple) and ripple >= 0):
+            raise ValueError(f"ripple {ripple} at code {code}")
+        if ripple < best_ripple:
+            best_code, best_ripple = code, ripple
+    return best_code, best_ripple
+
+
+def trim_on_model(offset_current, step, gm, f_cl, beta, f_ch):
+    return choose_code(lambda code: ripple_model(code, offset_current, step, gm, f_cl, beta, f_ch))

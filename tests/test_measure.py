@@ -1,0 +1,182 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ratchop.measure import (chopped_noise, fourier_amplitude, period_averages, read_table, ripple_pp,
+                             settling_time, worst)
+
+CASES = Path(__file__).parent / "cases"
+
+
+def uneven_time(stop, points, seed=1):
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, points)
+    return np.concatenate(([0.0], np.cumsum(steps) * stop / steps.sum()))
+
+
+# READ_TABLE
+
+def test_read_ngspice_file():
+    table = read_table(CASES / "sine_1k.txt", ["v(a)", "V(C)"])
+    assert set(table) == {"time", "v(a)", "V(C)"}
+    assert len(table["time"]) == 139
+    assert table["time"][-1] == pytest.approx(1.2e-3)
+    assert table["v(a)"][0] == pytest.approx(0.9)
+    assert table["V(C)"][-1] == pytest.approx(1 - math.exp(-10), abs=1e-4)
+    amplitude = fourier_amplitude(table["time"], table["v(a)"], 1e3, 0.2e-3, 1)
+    assert amplitude == pytest.approx(2e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [
+    "time v(a)\n0 1\n1e-6 x\n",
+    "time v(a)\n0 1\n1e-6 2 3\n",
+    "time v(a)\n0 1\n",
+    "time v(a)\n0 1\n1e-6 2\n1e-6 3\n",
+    "time v(a)\n0 1\n2e-6 2\n1e-6 3\n",
+    "time v(b)\n0 1\n1e-6 2\n",
+    "0 1\n1e-6 2\n2e-6 3\n",
+    "",
+])
+def test_read_garbled(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_table(path, ["v(a)"])
+
+
+def test_read_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        read_table(tmp_path / "none.txt", ["v(a)"])
+
+
+# FOURIER_AMPLITUDE
+
+def test_fourier_uneven_steps():
+    time = uneven_time(3e-3, 12000)
+    value = 0.9 + 2e-3 * np.sin(2 * math.pi * 1e3 * time + 0.7) + 5e-3 * np.sin(2 * math.pi * 3e3 * time)
+    assert fourier_amplitude(time, value, 1e3, 0.23e-3, 2) == pytest.approx(2e-3, rel=1e-5)
+    assert fourier_amplitude(time, value, 3e3, 0.23e-3, 3) == pytest.approx(5e-3, rel=1e-5)
+    assert fourier_amplitude(time, value, 2e3, 0.23e-3, 2) == pytest.approx(0, abs=1e-8)
+
+
+def test_fourier_drift():
+    # a ramp of 2k/omega = 1 mV against a 2 mV sine leaves 1 mV
+    omega = 2 * math.pi * 1e3
+    time = uneven_time(1e-3, 4000)
+    value = omega * 0.5e-3 * time + 2e-3 * np.sin(omega * time)
+    assert fourier_amplitude(time, value, 1e3, 0.0, 1) == pytest.approx(1e-3, rel=1e-5)
+
+
+def test_fourier_window_outside():
+    time = uneven_time(3e-3, 600)
+    value = np.sin(2 * math.pi * 1e3 * time)
+    with pytest.raises(ValueError):
+        fourier_amplitude(time, value, 1e3, 2.5e-3, 1)
+    with pytest.raises(ValueError):
+        fourier_amplitude(time, value, 1e3, -0.1e-3, 1)
+
+
+# PERIOD_AVERAGES
+
+def test_period_averages_ramp():
+    period = 10e-6
+    time = uneven_time(0.2e-3, 5000)
+    value = 1e3 * time + np.sin(2 * math.pi * time / period)
+    averages = period_averages(time, value, period, 0.1e-3, 3)
+    assert averages == pytest.approx([0.105, 0.115, 0.125], abs=1e-5)
+
+
+def test_period_averages_outside():
+    time = uneven_time(0.2e-3, 500)
+    with pytest.raises(ValueError):
+        period_averages(time, time, 10e-6, 0.18e-3, 3)
+
+
+# RIPPLE_PP
+
+@pytest.mark.parametrize("start, stop, expected", [(0.5, 2.5, 6.0), (0.5, 0.9, 4.0), (1.5, 2.5, 3.0)])
+def test_ripple_pp(start, stop, expected):
+    assert ripple_pp([0, 1, 2, 3], [0, 10, 4, 6], start, stop) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.5, 2.0), (1.0, 3.5), (2.0, 1.0)])
+def test_ripple_pp_bad_window(start, stop):
+    with pytest.raises(ValueError):
+        ripple_pp([0, 1, 2, 3], [0, 10, 4, 6], start, stop)
+
+
+# SETTLING_TIME
+
+TIMES = [10e-6, 20e-6, 30e-6, 40e-6, 50e-6, 60e-6, 70e-6, 80e-6]
+
+
+@pytest.mark.parametrize("final", [1.0, -1.0])
+def test_settling_after_last_excursion(final):
+    averages = final * np.array([0.5, 0.9, 0.9995, 1.02, 0.9992, 1.0005, 0.9995, 1.0])
+    assert settling_time(TIMES, averages, final, 1e-3) == pytest.approx(50e-6)
+    assert settling_time(TIMES, averages, final, 0.1) == pytest.approx(20e-6)
+    assert settling_time(TIMES, averages, final, 0.6) == pytest.approx(10e-6)
+
+
+def test_settling_never_or_empty():
+    with pytest.raises(ValueError):
+        settling_time(TIMES, [0.5, 0.9, 1.0, 1.0, 1.0, 1.0, 1.0, 1.01], 1.0, 1e-3)
+    with pytest.raises(ValueError):
+        settling_time([], [], 1.0, 1e-3)
+    with pytest.raises(ValueError):
+        settling_time(TIMES[:2], [1.0, float("nan")], 1.0, 1e-3)
+
+
+# CHOPPED_NOISE
+
+GRID = np.geomspace(1.0, 1e7, 71)
+
+
+def test_chopped_noise_power_laws():
+    front = 1e-16 * (GRID / 1e5) ** 2
+    back = 1e-13 / GRID
+    folded = 5 * 8 * 1e-16 / math.pi**2
+    baseband = 1e-13 * math.log(100) / 990
+    expected = math.sqrt(folded + baseband)
+    assert chopped_noise(GRID, front, back, 1e5) == pytest.approx(expected, rel=1e-5)
+
+
+def test_chopped_noise_white_front():
+    density = (30e-9) ** 2
+    weights = 8 / math.pi**2 * (1 + 1 / 9 + 1 / 25 + 1 / 49 + 1 / 81)
+    assert weights == pytest.approx(0.95961, abs=1e-5)
+    noise = chopped_noise(GRID, np.full(GRID.size, density), np.full(GRID.size, 1e-40), 1e5)
+    assert noise == pytest.approx(math.sqrt(weights * density), rel=1e-6)
+
+
+def test_chopped_noise_bad_input():
+    white = np.full(GRID.size, 1e-15)
+    short = GRID[GRID <= 5e5]
+    late = GRID[GRID >= 20]
+    with pytest.raises(ValueError):
+        chopped_noise(short, white[:short.size], white[:short.size], 1e5)
+    with pytest.raises(ValueError):
+        chopped_noise(late, white[:late.size], white[:late.size], 1e5)
+    with pytest.raises(ValueError):
+        chopped_noise(GRID, -white, white, 1e5)
+    with pytest.raises(ValueError):
+        chopped_noise(GRID, white[:-1], white, 1e5)
+
+
+# WORST
+
+@pytest.mark.parametrize("values, direction, expected", [
+    ([1.0, 5.0], "max", 5.0), ([5.0, 1.0], "max", 5.0),
+    ([1.0, 5.0], "min", 1.0), ([5.0, 1.0], "min", 1.0),
+    ([-4.0, 3.0], "abs", -4.0), ([3.0, -4.0], "abs", -4.0),
+    ([4.0, -3.0], "abs", 4.0), ([-3.0, 4.0], "abs", 4.0),
+])
+def test_worst(values, direction, expected):
+    assert worst(values, direction) == expected
+
+
+@pytest.mark.parametrize("values, direction", [([], "max"), ([1.0, float("nan")], "max"), ([1.0], "mean")])
+def test_worst_bad_input(values, direction):
+    with pytest.raises(ValueError):
+        worst(values, direction)
