@@ -15,6 +15,21 @@ def kit_spice():
     return os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 
+def read_cell_text(path, names):
+    """Subcircuit text of the named kit cells, so the netlist carries its own cells."""
+    text, keep = [], False
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0].lower() == ".subckt":
+                keep = fields[1] in names
+            if keep:
+                text.append(line.rstrip("\n"))
+            if fields and fields[0].lower() == ".ends":
+                keep = False
+    return text
+
+
 def read_port_order(path):
     """Pin order of every kit cell, from its .subckt line."""
     order = {}
@@ -127,6 +142,10 @@ def convert(verilog_path, spice_path):
             raise ValueError(f"{instance}: pins {sorted(unknown)} not on {cell}")
         lines.append(f"x{net_name(instance).strip('_')} {' '.join(nodes)} {cell}")
     lines.append(".ends")
+    used = sorted({cell for _, cell, _ in cells})
+    lines.append("")
+    lines.append(f"* Kit cells used above, copied from {kit_spice()} at build time")
+    lines.extend(read_cell_text(kit_spice(), set(used)))
 
     with open(spice_path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

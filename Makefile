@@ -1,0 +1,41 @@
+# ratchop: build the logic netlist, run the whole circuit at typical, run the tests.
+#   make        build, then the whole circuit at tt_27C_1v80: gain and output amplitude
+#   make test   the test command: build, unit tests, block benches
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/ratchop.toml
+TYPICAL := tt_27C_1v80
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CTRL_SP := build/ctrl/ratchop_ctrl.sp
+CTRL_V := build/ctrl/ratchop_ctrl.v
+
+.PHONY: all build typical test clean
+
+all: typical
+
+build: $(CTRL_SP) netlist/caps.sp
+
+# Logic: Yosys maps the RTL onto sky130_fd_sc_hd, then the gate netlist becomes a
+# SPICE subcircuit of the kit's cells, simulated as transistors.
+$(CTRL_V): rtl/ratchop_ctrl.sv scripts/synth_ctrl.tcl
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
+
+$(CTRL_SP): $(CTRL_V) scripts/ctrl_spice.py
+	$(PYTHON) scripts/ctrl_spice.py $(CTRL_V) $@
+
+# The MIM arrays are typed out by a script; the output is committed with it.
+netlist/caps.sp: scripts/caps_netlist.py
+	$(PYTHON) scripts/caps_netlist.py $@
+
+typical: build
+	$(SIGNOFF) sim $(CONFIG) amp --corner $(TYPICAL) --out build/sim/amp
+	$(SIGNOFF) sim $(CONFIG) fullscale --corner $(TYPICAL) --out build/sim/fullscale
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
