@@ -8,10 +8,11 @@ vdd vdd 0 {vdd}
 
 * BRIDGE
 * 500 Ohm a side from the mid-rail common mode; vdc and the sine are split
-* evenly between the two arms.
+* evenly between the two arms. The DC part is the sine's offset, because a
+* transient ignores the dc value of a source that has a sine.
 vcm cm 0 {vdd/2}
-vbrp brp cm dc {vdc/2} sin(0 {vin/2} {fin} 0)
-vbrn brn cm dc {-vdc/2} sin(0 {-vin/2} {fin} 0)
+vbrp brp cm sin({vdc/2} {vin/2} {fin} 0)
+vbrn brn cm sin({-vdc/2} {-vin/2} {fin} 0)
 rbrp brp inp 500
 rbrn brn inn 500
 

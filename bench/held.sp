@@ -3,18 +3,19 @@
 * common-mode nodes pinned to their settled values through 1 MH inductors.
 .include ../netlist/ratchop.sp
 
-.param vdd=1.8 per=10u ck0=0 rfix=1e15 vfixp=0.9 vfixn=0.9 vfixc=0.7 dm=0 cm=0 nin=0
+.param vdd=1.8 per=10u ck0=0 rfix=1e15 vfixp=0.9 vfixn=0.9 vfixc=0.7 dm=0 cm=0 fold=0 lfix=1e6
 
 * SUPPLY AND BRIDGE
+* The bridge resistors are noiseless because the noise figure is the amplifier's own.
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
-vnin brp cm dc 0 ac {nin}
+vnin brp cm dc 0 ac 0
 rbrp brp inp 500 noisy=0
 rbrn cm inn 500 noisy=0
 
 * CLOCK AND RESET
-* The DC values hold the phase in .op, .ac and .noise: ck at ck0, reset open.
-vck cks 0 dc {ck0} pulse(0 {vdd} 2.5u 2n 2n {per/2-2n} {per})
+* The DC values hold the phase in .op, .ac and .noise: ck at ck0*vdd, reset open.
+vck cks 0 dc {ck0*vdd} pulse(0 {vdd} 2.5u 2n 2n {per/2-2n} {per})
 rck cks ck 100
 vrst rsts 0 dc 0 pwl(0 {vdd} 20u {vdd} 20.002u 0)
 rrst rsts rst 100
@@ -26,7 +27,7 @@ xclkgen ck rst q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd 0 clkgen
 xchop_in inp inn ap an q1 q1b q2 q2b vdd 0 chop_in
 xcaps ap an bp bn vgp vgn outp outn caps
 xvgbias vgp vgn rst pd vbp vdd 0 vgbias
-xchop_fb outp outn bpx bnx p1 p1b p2 p2b vdd 0 chop_fb
+xchop_fb fbp fbn bp bn p1 p1b p2 p2b vdd 0 chop_fb
 xinpair vgp vgn tail jp jn vdd inpair
 xota tail jp jn sp sn tp tn up un outp outn cmc vbp vcp vcn vdd 0 ota
 xchop_fold jp jn sp sn tp tn up un f1 f1b f2 f2b vdd 0 chop_fold
@@ -36,19 +37,21 @@ cloadp outp 0 5p
 cloadn outn 0 5p
 
 * INJECTION
-* Differential at the feedback plates, common mode at the CMFB sense inputs.
-vinjp bp bpx dc 0 ac {dm/2}
-vinjn bn bnx dc 0 ac {-dm/2}
+* Differential at the feedback chopper inputs, common mode at the CMFB sense
+* inputs, and a differential current at the folding nodes for the noise bench.
+vinjp fbp outp dc 0 ac {dm/2}
+vinjn fbn outn dc 0 ac {-dm/2}
 vsenp senp outp dc 0 ac {cm}
 vsenn senn outn dc 0 ac {cm}
+ifold jp jn dc 0 ac {fold/2}
 
 * FIXTURES
-lfixp outp fixp 1e6
+lfixp outp fixp {lfix}
 rfixp fixp fixp2 {rfix}
 vfixp fixp2 0 {vfixp}
-lfixn outn fixn 1e6
+lfixn outn fixn {lfix}
 rfixn fixn fixn2 {rfix}
 vfixn fixn2 0 {vfixn}
-lfixc cmc fixc 1e6
+lfixc cmc fixc {lfix}
 rfixc fixc fixc2 {rfix}
 vfixc fixc2 0 {vfixc}

@@ -1,4 +1,4 @@
-* ratchop input-referred noise, chopped estimate from .noise in a held phase
+* ratchop input-referred noise, chopped estimate from .noise in each held phase
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include held.sp
 
@@ -11,18 +11,52 @@ tran 50n 200u 0 100n
 meas tran settledp avg v(outp) from=160u to=200u
 meas tran settledn avg v(outn) from=160u to=200u
 meas tran settledc avg v(cmc) from=160u to=200u
-meas tran vdd_level avg v(vdd) from=160u to=200u
+let settled_cm = (settledp+settledn)/2
+set settled_cm = "$&settled_cm"
+* The fixtures grow to 1 TH for the held runs, since 1 MH resonates with the
+* output and cmc capacitance near 30 and 100 Hz. 1 TH stalls the transient.
 alterparam vfixp = $&settledp
 alterparam vfixn = $&settledn
 alterparam vfixc = $&settledc
 alterparam rfix = 1
-alterparam ck0 = $&vdd_level
-alterparam nin = 1
+alterparam lfix = 1e12
+alterparam fold = 1
 
-* PHASE 1 HELD
-reset
-noise v(outp,outn) vnin dec 20 10 2meg 1
-setplot noise1
-display
+* HELD PHASES
+* ngspice has no periodic noise analysis, so the post folds these one-phase
+* spectra into an estimate of the chopped noise.
+foreach phase 1 2
+  if $phase eq 1
+    alterparam ck0 = 1
+  else
+    alterparam ck0 = 0
+  end
+  reset
+
+  * operating point
+  op
+  let cm_shift_mv = 1e3*abs(v(outp)/2+v(outn)/2-$settled_cm)
+  let fixp = abs(i(vfixp))
+  let fixn = abs(i(vfixn))
+  let fixture_na = 1e9*(fixp+fixn+abs(fixp-fixn))/2
+  let sat_margin_mv = 1e3
+  foreach device xota.xtail.msky130_fd_pr__pfet_01v8 xota.xsrcp.msky130_fd_pr__pfet_01v8 xota.xsrcn.msky130_fd_pr__pfet_01v8 xota.xcaspp.msky130_fd_pr__pfet_01v8 xota.xcaspn.msky130_fd_pr__pfet_01v8 xota.xsinkp.msky130_fd_pr__nfet_01v8 xota.xsinkn.msky130_fd_pr__nfet_01v8 xota.xcasnp.msky130_fd_pr__nfet_01v8 xota.xcasnn.msky130_fd_pr__nfet_01v8 xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt xinpair.xm2.msky130_fd_pr__pfet_01v8_lvt
+    let margin = 1e3*(abs(@m.{$device}[vds]) - abs(@m.{$device}[vdsat]))
+    if margin lt sat_margin_mv
+      let sat_margin_mv = margin
+    end
+  end
+  print cm_shift_mv fixture_na sat_margin_mv v(q1) v(q2) v(p1) v(p2) v(f1) v(f2) > op{$phase}.txt
+
+  * folding-node transimpedance
+  ac dec 10 10 1meg
+  let gain = mag(v(outp)-v(outn))
+  wrdata fold{$phase}.txt gain
+
+  * device noise
+  noise v(outp,outn) vnin dec 10 10 1meg 1
+  setplot previous
+  wrdata noise{$phase}.txt all
+end
 .endc
 .end

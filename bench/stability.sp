@@ -11,38 +11,54 @@ tran 50n 200u 0 100n
 meas tran settledp avg v(outp) from=160u to=200u
 meas tran settledn avg v(outn) from=160u to=200u
 meas tran settledc avg v(cmc) from=160u to=200u
-meas tran vdd_level avg v(vdd) from=160u to=200u
+meas tran earlierp avg v(outp) from=120u to=160u
+meas tran earliern avg v(outn) from=120u to=160u
+let drift_mv = 1e3*abs(settledp+settledn-earlierp-earliern)/2
+print drift_mv
+let settled_cm = (settledp+settledn)/2
+set settled_cm = "$&settled_cm"
+* The fixtures grow to 1 TH for the held runs, since 1 MH resonates with the
+* output and cmc capacitance near 30 and 100 Hz. 1 TH stalls the transient.
 alterparam vfixp = $&settledp
 alterparam vfixn = $&settledn
 alterparam vfixc = $&settledc
 alterparam rfix = 1
+alterparam lfix = 1e12
 
 * HELD PHASES
 foreach phase 1 2
-  if $phase = 1
-    alterparam ck0 = $&vdd_level
+  if $phase eq 1
+    alterparam ck0 = 1
   else
     alterparam ck0 = 0
   end
+
+  * operating point
   alterparam dm = 1
   alterparam cm = 0
   reset
   op
-  let cm_shift_mv = 1e3*abs((v(outp)+v(outn))/2 - (settledp+settledn)/2)
-  print cm_shift_mv
+  let cm_shift_mv = 1e3*abs(v(outp)/2+v(outn)/2-$settled_cm)
+  let fixp = abs(i(vfixp))
+  let fixn = abs(i(vfixn))
+  let fixture_na = 1e9*(fixp+fixn+abs(fixp-fixn))/2
   let sat_margin_mv = 1e3
   foreach device xota.xtail.msky130_fd_pr__pfet_01v8 xota.xsrcp.msky130_fd_pr__pfet_01v8 xota.xsrcn.msky130_fd_pr__pfet_01v8 xota.xcaspp.msky130_fd_pr__pfet_01v8 xota.xcaspn.msky130_fd_pr__pfet_01v8 xota.xsinkp.msky130_fd_pr__nfet_01v8 xota.xsinkn.msky130_fd_pr__nfet_01v8 xota.xcasnp.msky130_fd_pr__nfet_01v8 xota.xcasnn.msky130_fd_pr__nfet_01v8 xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt xinpair.xm2.msky130_fd_pr__pfet_01v8_lvt
-    let margin = 1e3*(abs(@m.$device[vds]) - abs(@m.$device[vdsat]))
-    if margin < sat_margin_mv
+    let margin = 1e3*(abs(@m.{$device}[vds]) - abs(@m.{$device}[vdsat]))
+    if margin lt sat_margin_mv
       let sat_margin_mv = margin
     end
   end
-  print sat_margin_mv
+  print cm_shift_mv fixture_na sat_margin_mv v(q1) v(q2) v(p1) v(p2) v(f1) v(f2) > op{$phase}.txt
+
+  * differential loop
   ac dec 20 1 100meg
-  let loop = -(v(bpx)-v(bnx))/(v(bp)-v(bn))
+  let loop = -(v(outp)-v(outn))/(v(fbp)-v(fbn))
   let loop_re = real(loop)
   let loop_im = imag(loop)
   wrdata dm{$phase}.txt loop_re loop_im
+
+  * common-mode loop
   alterparam dm = 0
   alterparam cm = 1
   reset

@@ -1,10 +1,3 @@
-"""Production trim of one mismatch sample on transistors, confirmed at one corner.
-
-Run by signoff as a command bench, once for each corner and sample. The code is
-chosen at the trim condition (typical models with mismatch, 27 C, 1.8 V, the same
-seed) and then held at the corner of the run.
-"""
-
 import math
 import os
 import re
@@ -13,59 +6,102 @@ import sys
 from pathlib import Path
 
 from . import measure, trim
-from .post import CHOP_PERIOD, CLOCK_START, GAIN
+from .post import CHOP_PERIOD, CLOCK_START
 
 ROOT = Path(__file__).resolve().parent.parent
-PROBE_CODE = 15
-SETTLE = 150e-6
+KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+ENABLE = 1e-6  # ten in the harness
+SETTLE = 100e-6
 PERIODS = 10
+PROBE_CODE = 15
 
-# Model parameters that turn an output ripple into the residual at the pair.
-# Only their product scales the currents below; the chosen code does not
-# depend on them.
+# Ripple model of the amplifier at typical. Only their product matters for
+# the code, which the currents below decide.
 GM = 340e-6
 F_CL = 28e3
 BETA = 1 / 122
 F_CH = 1 / CHOP_PERIOD
 
-
-def trim_header(seed):
-    kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    return "\n".join([f".lib {kit} tt_mm", f".option seed={seed}", ".temp 27", ".param vdd=1.8", ""])
+BLOCK_FIGURES = [f"idiff{phase}_{code}_na" for phase in (1, 2) for code in ("zero", "plus", "minus")]
 
 
-def top_cell():
-    """The top level alone: its leaves come from the signoff netlist."""
-    text = (ROOT / "netlist/ratchop.sp").read_text()
-    return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
+# DECKS
+
+def kit_section(name):
+    """The kit's .lib section as plain includes, without the cost of a .lib call."""
+    library = Path(os.environ["PDK_ROOT"], KIT_LIBRARY)
+    lines, inside = [], False
+    for line in library.read_text().split("\n"):
+        words = line.split()
+        if words[:2] == [".lib", name]:
+            inside = True
+        elif words[:2] == [".endl", name]:
+            return lines
+        elif inside and words[:1] == [".include"]:
+            lines.append(f".include {library.parent / words[1].strip(chr(34))}")
+        elif inside:
+            lines.append(line)
+    raise ValueError(f"{library} has no section {name}")
 
 
-def fixture():
-    text = (ROOT / "bench/harness.sp").read_text()
-    return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
+def trim_header(seed, mismatch=True):
+    section = kit_section("tt_mm" if mismatch else "tt")
+    return "\n".join(section + [f".option seed={seed}", ".temp 27", ".param vdd=1.8"])
 
 
-def deck(header, netlist, code, wave):
-    bits = trim.code_to_bits(code)
-    settings = " ".join(f"code{index}={bit}" for index, bit in enumerate(bits))
-    return "\n".join([
-        f"* ratchop trim run, code {code}",
-        f'.include "{netlist}"',
-        top_cell(),
-        fixture(),
-        f".param {settings}",
-        # The last .param wins, so the corner's vdd goes after the fixture's default.
-        header,
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 50n {(SETTLE + (PERIODS + 1) * CHOP_PERIOD) * 1e6:.0f}u 0 100n",
-        "let vod = v(outp)-v(outn)",
-        f"wrdata {wave} vod",
-        ".endc",
-        ".end",
-        "",
-    ])
+def has_mismatch(header):
+    return re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\b", header, re.MULTILINE | re.IGNORECASE) is None
+
+
+def expand(path):
+    """A file's lines with the bench fixtures and the top cell read in.
+
+    Kit calls and the leaf netlists are dropped, since the run brings its own.
+    """
+    lines = []
+    for line in path.read_text().split("\n"):
+        include = re.match(r"\s*\.include\s+\"?([^\"\s]+)", line, re.IGNORECASE)
+        if include:
+            target = (path.parent / include.group(1)).resolve()
+            if target.parent == ROOT / "bench" or target == ROOT / "netlist/ratchop.sp":
+                lines += expand(target)
+        elif not re.match(r"\s*\.lib\b", line, re.IGNORECASE):
+            lines.append(line)
+    return lines
+
+
+def compose(deck, header, netlist, params=""):
+    """One run deck: the signoff netlist, the deck, then the corner ahead of .control."""
+    title, *lines = expand(deck)
+    text = [title, f'.include "{netlist}"']
+    for line in lines:
+        if re.match(r"\s*\.control\b", line, re.IGNORECASE):
+            # The decks set vdd=1.8, so the corner's values come last.
+            text += [params, header]
+        text.append(line)
+    return "\n".join(text) + "\n"
+
+
+# RUNS
+
+def parse_figures(text, names):
+    """Values printed as 'name = number'; the last print of a name counts."""
+    found = {}
+    for line in text.split("\n"):
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        if name not in found:
+            raise ValueError(f"{name} was not printed")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise ValueError(f"{name} = {found[name]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise ValueError(f"{name} = {found[name]}")
+    return values
 
 
 def simulate(folder, name, text):
@@ -74,67 +110,75 @@ def simulate(folder, name, text):
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text().split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small", line)]
+    output = log.read_text()
+    errors = [line for line in output.split("\n")
+              if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "Timestep too small" in line]
     if done.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed in {path}: {errors[:1] or done.returncode}")
-    table = measure.read_table(folder / f"{name}.txt", ["vod"])
-    return table["time"], table["vod"]
+        raise RuntimeError(f"ngspice failed in {path}: {errors[0] if errors else done.returncode}")
+    return output
+
+
+# TRIM CONDITION
+
+def block_currents(values):
+    """Offset current and DAC step in A from the held-phase currents in nA.
+
+    In phase 1 the p-side branch (jp and tp) feeds OUTN, in phase 2 OUTP, so
+    half the change between phases is the current that CHf chops.
+    """
+    chopped = {code: (values[f"idiff2_{code}_na"] - values[f"idiff1_{code}_na"]) / 2e9
+               for code in ("zero", "plus", "minus")}
+    step = (chopped["plus"] - chopped["minus"]) / (2 * PROBE_CODE)
+    if not step > 0:
+        raise ValueError(f"DAC step {step * 1e9:.4g} nA: the trim DAC does not inject into jp for positive codes")
+    return chopped["zero"], step
 
 
 def window():
-    start = CLOCK_START + round((SETTLE - CLOCK_START) / CHOP_PERIOD) * CHOP_PERIOD
+    periods = math.ceil((ENABLE + SETTLE - CLOCK_START) / CHOP_PERIOD - 1e-9)
+    start = CLOCK_START + periods * CHOP_PERIOD
     return start, start + PERIODS * CHOP_PERIOD
-
-
-def ripple_component(time, vod):
-    start, _ = window()
-    return measure.fourier_component(time, vod, F_CH, start, PERIODS)
-
-
-def ripple_pp(time, vod):
-    start, stop = window()
-    return measure.ripple_pp(time, vod, start, stop)
-
-
-def to_current(component):
-    """Signed residual current at the folding nodes that leaves this ripple."""
-    # The fundamental of a triangle is 8/pi^2 of its peak-to-peak value.
-    ripple = abs(component) * math.pi**2 / 8
-    return ripple * BETA * F_CH / (math.pi * F_CL) * GM
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    seed = int(os.environ["SIGNOFF_SEED"] or 1)
     netlist = os.environ["SIGNOFF_NETLIST"]
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
 
     # OFFSET AND STEP AT THE TRIM CONDITION
-    zero = ripple_component(*simulate(folder, "trim0", deck(trim_header(seed), netlist, 0, "trim0.txt")))
-    probe = ripple_component(*simulate(folder, "trim15", deck(trim_header(seed), netlist, PROBE_CODE, "trim15.txt")))
-    direction = (probe - zero) / PROBE_CODE
-    if abs(direction) == 0:
-        raise RuntimeError("the trim DAC moved nothing")
-    # Only the part of the ripple along the DAC's own direction can be trimmed.
-    step = to_current(direction)
-    offset = (zero * direction.conjugate()).real / abs(direction) ** 2 * step
+    text = compose(ROOT / "bench/trim_block.sp", trim_header(seed, has_mismatch(header)), netlist)
+    block = parse_figures(simulate(folder, "block", text), BLOCK_FIGURES + ["pair_dvt_uv"])
+    offset, step = block_currents(block)
 
     # CODE ON THE RIPPLE MODEL
     code, model_ripple = trim.trim_on_model(offset, step, GM, F_CL, BETA, F_CH)
 
     # CONFIRMATION AT THE CORNER
-    time, vod = simulate(folder, "confirm", deck(header, netlist, code, "confirm.txt"))
+    bits = trim.code_to_bits(code)
+    params = ".param " + " ".join(f"code{index}={bit}" for index, bit in enumerate(bits))
+    text = compose(ROOT / "bench/trim_confirm.sp", header, netlist, params)
+    confirm = parse_figures(simulate(folder, "confirm", text), ["supply", "pair_dvt_uv"])
+    # The pair's threshold difference has no corner part, so it must repeat
+    # exactly when both runs draw the same mismatch.
+    if abs(confirm["pair_dvt_uv"] - block["pair_dvt_uv"]) > 1e-3:
+        raise RuntimeError(f"mismatch differs: pair dVt {block['pair_dvt_uv']} uV at trim, "
+                           f"{confirm['pair_dvt_uv']} uV at the corner")
+    if abs(confirm["supply"] - vdd) > 1e-3:
+        raise RuntimeError(f"supply {confirm['supply']} V in the confirmation run, corner is {vdd} V")
+    table = measure.read_table(folder / "confirm.txt", ["vod"])
+    ripple = measure.ripple_pp(table["time"], table["vod"], *window())
+
     print(f"code = {code}")
     print(f"offset_current_na = {offset * 1e9:.6g}")
     print(f"step_na = {step * 1e9:.6g}")
     print(f"model_ripple_mv = {model_ripple * 1e3:.6g}")
-    print(f"ripple_mv = {ripple_pp(time, vod) * 1e3:.6g}")
-    averages = measure.period_averages(time, vod, CHOP_PERIOD, window()[0], PERIODS)
-    print(f"offset_uv = {abs(averages.mean()) / GAIN * 1e6:.6g}")
+    print(f"ripple_mv = {ripple * 1e3:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, KeyError) as error:
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
         sys.exit(f"trim: {error}")

@@ -1,0 +1,15 @@
+* ratchop ripple after trim, inputs shorted, code held from the trim condition
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.include harness.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 50n 203u 0 100n
+let vod = v(outp)-v(outn)
+wrdata confirm.txt vod
+meas tran supply avg v(vdd) from=100u to=200u
+let pair_dvt_uv = 1e6*(@m.xdut.xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] - @m.xdut.xinpair.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto])
+print pair_dvt_uv
+.endc
+.end

@@ -1,0 +1,255 @@
+"""Figures of the held-phase benches: loop margins and the chopped noise estimate."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+PHASES = (1, 2)
+CHOPPING_FREQUENCY = 100e3
+BAND = (10.0, 1000.0)
+HARMONICS = 9
+
+# HELD OPERATING POINT
+MAX_CM_SHIFT_MV = 10.0
+MAX_FIXTURE_NA = 400.0  # 5 % of the 8 uA output branch
+MIN_SAT_MARGIN_MV = 0.0
+
+# NOISE GROUPS
+# Ahead of the folding-node chopper the noise is folded from the odd harmonics
+# of the chopping frequency. Behind it, it stays at baseband.
+FRONT_BLOCKS = {"xchop_in", "xvgbias", "xinpair", "xtrimdac", "xchop_fb", "xcaps"}
+BACK_BLOCKS = {"xchop_fold", "xcmfb", "xbias", "xclkgen"}
+FRONT_OTA = {"xtail", "xsinkp", "xsinkn", "xsrcp", "xsrcn"}
+BACK_OTA = {"xcasnp", "xcasnn", "xcaspp", "xcaspn"}
+FLOOR_PSD = 1e-40  # V^2/Hz, stands in for an empty group
+
+
+# FILES
+
+def read_values(path, names):
+    """The "name = value" lines that ngspice's print wrote, for the names asked."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: {error}") from error
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError as error:
+                raise ValueError(f"{path}: {line.strip()}") from error
+    values = {}
+    for name in names:
+        if name.lower() not in found:
+            raise ValueError(f"{path}: no value for {name}")
+        if not math.isfinite(found[name.lower()]):
+            raise ValueError(f"{path}: {name} is not a number")
+        values[name] = found[name.lower()]
+    return values
+
+
+def read_columns(path):
+    """Every column of a wrdata file, by its header name."""
+    try:
+        with open(path) as file:
+            header = file.readline().split()
+    except OSError as error:
+        raise ValueError(f"{path}: {error}") from error
+    if len(header) < 2:
+        raise ValueError(f"{path}: no header")
+    return measure.read_table(path, header[1:])
+
+
+# HELD OPERATING POINT
+
+def check_held_op(folder):
+    """Worst fixture current and saturation margin of both phases; raises if the held point is off."""
+    states = []
+    fixture, margin = 0.0, math.inf
+    for phase in PHASES:
+        path = Path(folder) / f"op{phase}.txt"
+        values = read_values(path, ["cm_shift_mv", "fixture_na", "sat_margin_mv",
+                                    "v(q1)", "v(q2)", "v(p1)", "v(p2)", "v(f1)", "v(f2)"])
+        if values["cm_shift_mv"] > MAX_CM_SHIFT_MV:
+            raise ValueError(f"{path}: output common mode {values['cm_shift_mv']:.3g} mV off its settled value")
+        if values["fixture_na"] > MAX_FIXTURE_NA:
+            raise ValueError(f"{path}: a fixture carries {values['fixture_na']:.3g} nA")
+        if values["sat_margin_mv"] <= MIN_SAT_MARGIN_MV:
+            raise ValueError(f"{path}: an OTA device is out of saturation ({values['sat_margin_mv']:.3g} mV)")
+
+        # one switch set of each pair on, all three sets in the same phase
+        signs = {np.sign(values[f"v({name}1)"] - values[f"v({name}2)"]) for name in "qpf"}
+        gaps = [abs(values[f"v({name}1)"] - values[f"v({name}2)"]) for name in "qpf"]
+        if len(signs) != 1 or min(gaps) < 1.0:
+            raise ValueError(f"{path}: the clock phases are not held in one state")
+        states.append(signs.pop())
+        fixture = max(fixture, values["fixture_na"])
+        margin = min(margin, values["sat_margin_mv"])
+    if states[0] == states[1]:
+        raise ValueError(f"{folder}: both runs held the same phase")
+    return fixture, margin
+
+
+# STABILITY
+
+def read_loop(path):
+    table = measure.read_table(path, ["loop_re", "loop_im"])
+    return table["time"], table["loop_re"] + 1j * table["loop_im"]
+
+
+def gain_db_at(frequency, loop_gain, point):
+    if not frequency[0] <= point <= frequency[-1]:
+        raise ValueError(f"{point} Hz lies outside the sweep")
+    return float(np.interp(math.log(point), np.log(frequency), 20 * np.log10(np.abs(loop_gain))))
+
+
+def stability(folder):
+    folder = Path(folder)
+    fixture, margin = check_held_op(folder)
+    figures, margins, gains = {}, [], []
+    for phase in PHASES:
+        for loop in ("dm", "cm"):
+            frequency, loop_gain = read_loop(folder / f"{loop}{phase}.txt")
+            phase_margin, crossing = measure.phase_margin(frequency, loop_gain)
+            figures[f"pm_{loop}{phase}_deg"] = phase_margin
+            figures[f"ugf_{loop}{phase}_khz"] = crossing / 1e3
+            margins.append(phase_margin)
+            if loop == "dm":
+                gains.append(gain_db_at(frequency, loop_gain, 1e3))
+    figures["pm_deg"] = measure.worst(margins, "min")
+    figures["loop_gain_db"] = measure.worst(gains, "min")
+    figures["fixture_na"] = fixture
+    figures["sat_margin_mv"] = margin
+    return figures
+
+
+# NOISE
+
+def device_totals(columns):
+    """Each device's own output noise column; the per-generator columns are left out."""
+    names = {name for name in columns if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"}
+    totals = {}
+    for name in names:
+        cuts = [match.start() for match in re.finditer(r"[._]", name)]
+        if not any(name[:cut] in names for cut in cuts):
+            totals[name[len("onoise."):]] = columns[name]
+    if not totals:
+        raise ValueError("no device noise in the file")
+    return totals
+
+
+def group(device):
+    """front, back or bench, from the instance path (m.xota.xtail.m...)."""
+    parts = device.split(".")
+    if len(parts) < 3:
+        return "bench"
+    block, instance = parts[1], parts[2]
+    if block == "xota":
+        if instance in FRONT_OTA:
+            return "front"
+        if instance in BACK_OTA:
+            return "back"
+    elif block in FRONT_BLOCKS:
+        return "front"
+    elif block in BACK_BLOCKS:
+        return "back"
+    raise ValueError(f"no noise group for {device}")
+
+
+def band_average(frequency, psd, band=BAND):
+    low, high = band
+    grid = np.geomspace(low, high, 2001)
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(psd)))
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2) / (high - low))
+
+
+def held_phase_noise(folder, phase):
+    """Input-referred PSDs of one held phase in V^2/Hz, and the input transconductance."""
+    columns = read_columns(Path(folder) / f"noise{phase}.txt")
+    frequency = columns["time"]
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if name not in columns:
+            raise ValueError(f"noise{phase}.txt: no {name}")
+    if frequency[0] > BAND[0] or frequency[-1] < HARMONICS * CHOPPING_FREQUENCY:
+        raise ValueError(f"noise{phase}.txt: sweep {frequency[0]} to {frequency[-1]} Hz is too short")
+    if np.any(columns["inoise_spectrum"] <= 0):
+        raise ValueError(f"noise{phase}.txt: zero input noise")
+
+    totals = device_totals(columns)
+    squares = {name: value**2 for name, value in totals.items()}
+    if not np.allclose(sum(squares.values()), columns["onoise_spectrum"]**2, rtol=1e-3):
+        raise ValueError(f"noise{phase}.txt: the devices do not add up to the output noise")
+    groups = {"front": 0.0, "back": 0.0, "bench": 0.0}
+    for name, square in squares.items():
+        groups[group(name)] = groups[group(name)] + square
+    rb = sum((square for name, square in squares.items() if name.startswith("r.xvgbias.")), np.zeros_like(frequency))
+
+    fold = measure.read_table(Path(folder) / f"fold{phase}.txt", ["gain"])
+    if fold["time"].shape != frequency.shape or not np.allclose(fold["time"], frequency, rtol=1e-6):
+        raise ValueError(f"fold{phase}.txt: frequencies differ from the noise sweep")
+    if np.any(fold["gain"] <= 0):
+        raise ValueError(f"fold{phase}.txt: zero gain")
+
+    # The back devices are referred as folding-node currents through the input
+    # transconductance at the chopping frequency, because in chopped operation the
+    # signal reaches the pair there, clear of the Rb high-pass of the held baseband.
+    gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
+    transconductance = math.exp(np.interp(math.log(CHOPPING_FREQUENCY), np.log(frequency), np.log(gain / fold["gain"])))
+    return {"frequency": frequency,
+            "front": groups["front"] / gain**2,
+            "back": groups["back"] / (fold["gain"] * transconductance)**2,
+            "held": (groups["front"] + groups["back"]) / gain**2,
+            "rb": rb / gain**2,
+            "transconductance": transconductance}
+
+
+def noise(folder):
+    phases = [held_phase_noise(folder, phase) for phase in PHASES]
+    frequency = phases[0]["frequency"]
+    if any(part["frequency"].shape != frequency.shape or not np.allclose(part["frequency"], frequency)
+           for part in phases):
+        raise ValueError("the phases were swept on different grids")
+    mean = {key: sum(part[key] for part in phases) / len(phases) for key in ("front", "back", "held", "rb")}
+    if not np.all(mean["rb"] > 0):
+        raise ValueError("the bias resistors make no noise")
+
+    floor = np.full(frequency.size, FLOOR_PSD)
+    fixture, margin = check_held_op(folder)
+    return {"noise_nv": 1e9 * measure.chopped_noise(frequency, mean["front"], mean["back"], CHOPPING_FREQUENCY,
+                                                     BAND, HARMONICS),
+            "front_nv": 1e9 * measure.chopped_noise(frequency, mean["front"], floor, CHOPPING_FREQUENCY, BAND, HARMONICS),
+            "back_nv": 1e9 * math.sqrt(band_average(frequency, mean["back"])),
+            "rb_nv": 1e9 * measure.chopped_noise(frequency, mean["rb"], floor, CHOPPING_FREQUENCY, BAND, HARMONICS),
+            "unchopped_nv": 1e9 * math.sqrt(band_average(frequency, mean["held"])),
+            "gm_input_us": 1e6 * sum(part["transconductance"] for part in phases) / len(phases),
+            "fixture_na": fixture,
+            "sat_margin_mv": margin}
+
+
+BENCHES = {"stability": stability, "noise": noise}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m ratchop.held {{{'|'.join(BENCHES)}}}")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except ValueError as error:
+        sys.exit(f"{argv[1]}: {error}")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            sys.exit(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
