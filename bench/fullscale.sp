@@ -6,7 +6,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 1.2m 0 100n
+tran 50n 1.2m 0 200n
 let vod = v(outp)-v(outn)
 wrdata wave.txt vod
 .endc

@@ -1,9 +1,9 @@
 * Held-phase fixture: the amplifier wired from its blocks with loop-injection
 * points, clock and reset driven directly, and the floating output and
-* common-mode nodes pinned to their settled values through 1 MH inductors.
+* common-mode nodes pinned to their settled values through large inductors.
 .include ../netlist/ratchop.sp
 
-.param vdd=1.8 per=10u ck0=0 rfix=1e15 vfixp=0.9 vfixn=0.9 vfixc=0.7 dm=0 cm=0 fold=0 lfix=1e6
+.param vdd=1.8 per=10u ck0=0 rfix=1e15 vfixp=0.9 vfixn=0.9 vfixc=0.7 dm=0 dmi=0 cm=0 cmi=0 fold=0 lfix=1e6
 
 * SUPPLY AND BRIDGE
 * The bridge resistors are noiseless because the noise figure is the amplifier's own.
@@ -27,9 +27,9 @@ xclkgen ck rst q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd 0 clkgen
 xchop_in inp inn ap an q1 q1b q2 q2b vdd 0 chop_in
 xcaps ap an bp bn vgp vgn outp outn caps
 xvgbias vgp vgn rst pd vbp vdd 0 vgbias
-xchop_fb fbp fbn bp bn p1 p1b p2 p2b vdd 0 chop_fb
+xchop_fb outp outn bpx bnx p1 p1b p2 p2b vdd 0 chop_fb
 xinpair vgp vgn tail jp jn vdd inpair
-xota tail jp jn sp sn tp tn up un outp outn cmc vbp vcp vcn vdd 0 ota
+xota tail jp jn sp sn tp tn up un outp outn cmc vbp vcp vdd 0 ota
 xchop_fold jp jn sp sn tp tn up un f1 f1b f2 f2b vdd 0 chop_fold
 xtrimdac 0 0 0 0 0 jp jn pd vbp vdd 0 trimdac
 xcmfb senp senn cmc p1 p1b p2 p2b rst pd vbn vdd 0 cmfb
@@ -37,12 +37,17 @@ cloadp outp 0 5p
 cloadn outn 0 5p
 
 * INJECTION
-* Differential at the feedback chopper inputs, common mode at the CMFB sense
-* inputs, and a differential current at the folding nodes for the noise bench.
-vinjp fbp outp dc 0 ac {dm/2}
-vinjn fbn outn dc 0 ac {-dm/2}
+* Voltage and current, differential at the feedback plates and common mode at
+* the CMFB sense inputs, and a differential current at the folding nodes for
+* the noise bench.
+vinjp bp bpx dc 0 ac {dm/2}
+vinjn bn bnx dc 0 ac {-dm/2}
+iinjp 0 bp dc 0 ac {dmi/2}
+iinjn 0 bn dc 0 ac {-dmi/2}
 vsenp senp outp dc 0 ac {cm}
 vsenn senn outn dc 0 ac {cm}
+isenp 0 senp dc 0 ac {cmi/2}
+isenn 0 senn dc 0 ac {cmi/2}
 ifold jp jn dc 0 ac {fold/2}
 
 * FIXTURES

@@ -40,7 +40,7 @@ foreach phase 1 2
   let fixn = abs(i(vfixn))
   let fixture_na = 1e9*(fixp+fixn+abs(fixp-fixn))/2
   let sat_margin_mv = 1e3
-  foreach device xota.xtail.msky130_fd_pr__pfet_01v8 xota.xsrcp.msky130_fd_pr__pfet_01v8 xota.xsrcn.msky130_fd_pr__pfet_01v8 xota.xcaspp.msky130_fd_pr__pfet_01v8 xota.xcaspn.msky130_fd_pr__pfet_01v8 xota.xsinkp.msky130_fd_pr__nfet_01v8 xota.xsinkn.msky130_fd_pr__nfet_01v8 xota.xcasnp.msky130_fd_pr__nfet_01v8 xota.xcasnn.msky130_fd_pr__nfet_01v8 xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt xinpair.xm2.msky130_fd_pr__pfet_01v8_lvt
+  foreach device xota.xtail.msky130_fd_pr__pfet_01v8 xota.xsrcp.msky130_fd_pr__pfet_01v8 xota.xsrcn.msky130_fd_pr__pfet_01v8 xota.xcaspp.msky130_fd_pr__pfet_01v8 xota.xcaspn.msky130_fd_pr__pfet_01v8 xota.xsinkp.msky130_fd_pr__nfet_01v8 xota.xsinkn.msky130_fd_pr__nfet_01v8 xota.xcasnp.msky130_fd_pr__nfet_01v8 xota.xcasnn.msky130_fd_pr__nfet_01v8 xota.xboostp.msky130_fd_pr__nfet_01v8_lvt xota.xboostn.msky130_fd_pr__nfet_01v8_lvt xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt xinpair.xm2.msky130_fd_pr__pfet_01v8_lvt
     let margin = 1e3*(abs(@m.{$device}[vds]) - abs(@m.{$device}[vdsat]))
     if margin lt sat_margin_mv
       let sat_margin_mv = margin

@@ -43,7 +43,7 @@ foreach phase 1 2
   let fixn = abs(i(vfixn))
   let fixture_na = 1e9*(fixp+fixn+abs(fixp-fixn))/2
   let sat_margin_mv = 1e3
-  foreach device xota.xtail.msky130_fd_pr__pfet_01v8 xota.xsrcp.msky130_fd_pr__pfet_01v8 xota.xsrcn.msky130_fd_pr__pfet_01v8 xota.xcaspp.msky130_fd_pr__pfet_01v8 xota.xcaspn.msky130_fd_pr__pfet_01v8 xota.xsinkp.msky130_fd_pr__nfet_01v8 xota.xsinkn.msky130_fd_pr__nfet_01v8 xota.xcasnp.msky130_fd_pr__nfet_01v8 xota.xcasnn.msky130_fd_pr__nfet_01v8 xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt xinpair.xm2.msky130_fd_pr__pfet_01v8_lvt
+  foreach device xota.xtail.msky130_fd_pr__pfet_01v8 xota.xsrcp.msky130_fd_pr__pfet_01v8 xota.xsrcn.msky130_fd_pr__pfet_01v8 xota.xcaspp.msky130_fd_pr__pfet_01v8 xota.xcaspn.msky130_fd_pr__pfet_01v8 xota.xsinkp.msky130_fd_pr__nfet_01v8 xota.xsinkn.msky130_fd_pr__nfet_01v8 xota.xcasnp.msky130_fd_pr__nfet_01v8 xota.xcasnn.msky130_fd_pr__nfet_01v8 xota.xboostp.msky130_fd_pr__nfet_01v8_lvt xota.xboostn.msky130_fd_pr__nfet_01v8_lvt xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt xinpair.xm2.msky130_fd_pr__pfet_01v8_lvt
     let margin = 1e3*(abs(@m.{$device}[vds]) - abs(@m.{$device}[vdsat]))
     if margin lt sat_margin_mv
       let sat_margin_mv = margin
@@ -53,20 +53,39 @@ foreach phase 1 2
 
   * differential loop
   ac dec 20 1 100meg
-  let loop = -(v(outp)-v(outn))/(v(fbp)-v(fbn))
+  let loop = -(v(bpx)-v(bnx))/(v(bp)-v(bn))
   let loop_re = real(loop)
   let loop_im = imag(loop)
-  wrdata dm{$phase}.txt loop_re loop_im
+  wrdata dm{$phase}v.txt loop_re loop_im
+  alterparam dm = 0
+  alterparam dmi = 1
+  reset
+  ac dec 20 1 100meg
+  let returned = i(vinjp)-i(vinjn)
+  let loop = returned/(1-returned)
+  let loop_re = real(loop)
+  let loop_im = imag(loop)
+  wrdata dm{$phase}i.txt loop_re loop_im
 
   * common-mode loop
-  alterparam dm = 0
+  alterparam dmi = 0
   alterparam cm = 1
   reset
   ac dec 20 1 100meg
   let loop = -(v(outp)+v(outn))/(v(senp)+v(senn))
   let loop_re = real(loop)
   let loop_im = imag(loop)
-  wrdata cm{$phase}.txt loop_re loop_im
+  wrdata cm{$phase}v.txt loop_re loop_im
+  alterparam cm = 0
+  alterparam cmi = 1
+  reset
+  ac dec 20 1 100meg
+  let returned = i(vsenp)+i(vsenn)
+  let loop = returned/(1-returned)
+  let loop_re = real(loop)
+  let loop_im = imag(loop)
+  wrdata cm{$phase}i.txt loop_re loop_im
+  alterparam cmi = 0
 end
 .endc
 .end

@@ -11,7 +11,7 @@ foreach input 4m -4m
     alterparam vdc = $input
     alterparam ten = $enable
     reset
-    tran 50n 320u 0 100n
+    tran 50n 320u 0 200n
     let vod = v(outp)-v(outn)
     wrdata case{$&case}.txt vod
     let case = case + 1

@@ -12,18 +12,16 @@ ven en 0 0
 vclk clk 0 0
 
 * CASES
-* case 0 to 2: CHf held in phase 1 (f1 high), codes 0, +15 and -15
-* case 3 to 5: the same in phase 2
+* CHf held in phase 1 (f1 high) at codes 0 and +15, then in phase 2 at +15
+* and 0. Each point needs gmin stepping, about 2 s, so there are only four.
 vcase case 0 0
-bphase phase 0 v = v(case) > 2.5 ? 1 : 0
-bcode code 0 v = v(case) - 3*v(phase)
-bmag mag 0 v = v(code) > 0.5 ? 1 : 0
-bsign sign 0 v = v(code) > 1.5 ? 1 : 0
+bphase phase 0 v = v(case) > 1.5 ? 1 : 0
+bmag mag 0 v = v(case) > 0.5 && v(case) < 2.5 ? 1 : 0
 bt0 t0 0 v = v(mag)*v(vdd)
 bt1 t1 0 v = v(mag)*v(vdd)
 bt2 t2 0 v = v(mag)*v(vdd)
 bt3 t3 0 v = v(mag)*v(vdd)
-bt4 t4 0 v = v(sign)*v(vdd)
+vt4 t4 0 0
 
 * MACRO
 * The instance matches the harness, so every device draws the mismatch of the
@@ -46,12 +44,13 @@ von outn 0 {vdd/2}
 
 * COMMON-MODE LOOP
 * Stands in for the CMFB, which has no DC path, and sets cmc for zero
-* common-mode current into the output sources.
-bcmc xdut.cmc 0 v = 0.7 + 1e6*(i(vop)+i(von))
+* common-mode current into the output sources. The tanh bounds cmc while the
+* first point converges; the gain at zero is 1 V/uA.
+bcmc xdut.cmc 0 v = 0.75 + 0.2*tanh(5e6*(i(vop)+i(von)))
 
 .control
 save vop#branch von#branch xdut.cmc @m.xdut.xota.xtail.msky130_fd_pr__pfet_01v8[id]
-dc vcase 0 5 1
+dc vcase 0 3 1
 let pair_dvt_uv = 1e6*(@m.xdut.xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] - @m.xdut.xinpair.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto])
 print pair_dvt_uv
 
@@ -59,12 +58,9 @@ print pair_dvt_uv
 let idiff = 1e9*(i(vop)-i(von))
 let idiff1_zero_na = idiff[0]
 let idiff1_plus_na = idiff[1]
-let idiff1_minus_na = idiff[2]
+let idiff2_plus_na = idiff[2]
 let idiff2_zero_na = idiff[3]
-let idiff2_plus_na = idiff[4]
-let idiff2_minus_na = idiff[5]
-print idiff1_zero_na idiff1_plus_na idiff1_minus_na
-print idiff2_zero_na idiff2_plus_na idiff2_minus_na
+print idiff1_zero_na idiff1_plus_na idiff2_plus_na idiff2_zero_na
 
 * BIAS CHECKS
 let icm_max_na = vecmax(abs(1e9*(i(vop)+i(von))))

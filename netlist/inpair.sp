@@ -1,7 +1,7 @@
 .subckt inpair vgp vgn tail jp jn vdd
 * INPUT PAIR
-* 20 uA each near weak inversion, gm about 340 uS, which is all that LVT PMOS
-* give at this current (gm/Id tops out near 18). W*L of 720 um^2 keeps the
+* 30 uA each near weak inversion, gm about 500 uS (LVT PMOS gm/Id tops out
+* near 17 here, so the current sets gm). W*L of 720 um^2 keeps the
 * threshold mismatch sigma near 0.2 mV. LVT devices and the bulk on the tail
 * leave the tail 0.5 V of headroom at 1.62 V and -40 C, where the standard
 * PMOS would need a source-gate voltage near 1.2 V.

@@ -1,19 +1,29 @@
-.subckt ota tail jp jn sp sn tp tn up un outp outn cmc vbp vcp vcn vdd vss
+.subckt ota tail jp jn sp sn tp tn up un outp outn cmc vbp vcp vdd vss
 * TAIL
-* 40 P units, 4 um fingers at L = 2 as in the bias reference, since narrow
+* 60 P units, 4 um fingers at L = 2 as in the bias reference, since narrow
 * fingers carry less current per um.
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=40 ad=24.36 as=24.36 pd=180.18 ps=180.18
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=60 ad=36.5 as=36.5 pd=270 ps=270 $ 30 uA a side, pair gm near 500 uS
 
 * NMOS SINKS
-* 28 uA each, 28 N units (1 um fingers at L = 4). Their gates are the common-mode control, so the
+* 38 uA each, 38 N units (1 um fingers at L = 4). Their gates are the common-mode control, so the
 * switched-capacitor loop trims them around the bias voltage.
-xsinkp jp cmc vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=28 ad=4.35 as=4.35 pd=38.7 ps=38.7 $ long L for low gm
-xsinkn jn cmc vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=28 ad=4.35 as=4.35 pd=38.7 ps=38.7
+xsinkp jp cmc vss vss sky130_fd_pr__nfet_01v8 w=38 l=4 nf=38 ad=5.9 as=5.9 pd=52.5 ps=52.5 $ long L for low gm
+xsinkn jn cmc vss vss sky130_fd_pr__nfet_01v8 w=38 l=4 nf=38 ad=5.9 as=5.9 pd=52.5 ps=52.5
 
-* NMOS CASCODES
-* 8 uA at 0.25 uA/um, the density that the bias replica sets.
-xcasnp outn vcn sp vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=5.8 as=5.8 pd=42.9 ps=42.9
-xcasnn outp vcn sn vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=5.8 as=5.8 pd=42.9 ps=42.9
+* REGULATED NMOS CASCODES
+* The folding nodes carry the drains of the pair and the sinks, about 7 uS,
+* so a plain cascode left the output near 15 MOhm and the gain 5% low.
+* Each cascode gate is driven by its own common-source booster that senses the
+* cascode source, which multiplies that side's output resistance by about 200.
+* The booster's threshold also sets the cascode source near 0.34 V.
+xcasnp outn gbp sp vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ 8 uA, L = 2 against low drain voltage
+xcasnn outp gbn sn vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=11.6 as=11.6 pd=82.9 ps=82.9
+xboostp gbp sp vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=16 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ weak inversion at 0.5 uA
+xboostn gbn sn vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=16 ad=11.6 as=11.6 pd=82.9 ps=82.9
+xloadpa gbpa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two P units in series, 0.5 uA
+xloadpb gbp vbp gbpa vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadna gbna vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadnb gbn vbp gbna vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS SOURCES
 * 8 P units each; chopped by the top quad of the folding-node chopper.

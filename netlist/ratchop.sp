@@ -15,7 +15,7 @@
 * CONTROL
 xctrl CLK EN rdy ck pd rst VDD VSS ratchop_ctrl
 xclkgen ck rst q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b VDD VSS clkgen
-xbias pd rdy vbp vbn vcp vcn VDD VSS bias
+xbias pd rdy vbp vbn vcp vcn VDD VSS bias $ vcn is left internal, since the NMOS cascodes are regulated
 
 * INPUT AND FEEDBACK NETWORK
 xchop_in INP INN ap an q1 q1b q2 q2b VDD VSS chop_in
@@ -25,7 +25,7 @@ xchop_fb OUTP OUTN bp bn p1 p1b p2 p2b VDD VSS chop_fb
 
 * OTA
 xinpair vgp vgn tail jp jn VDD inpair
-xota tail jp jn sp sn tp tn up un OUTP OUTN cmc vbp vcp vcn VDD VSS ota
+xota tail jp jn sp sn tp tn up un OUTP OUTN cmc vbp vcp VDD VSS ota
 xchop_fold jp jn sp sn tp tn up un f1 f1b f2 f2b VDD VSS chop_fold
 xtrimdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 jp jn pd vbp VDD VSS trimdac
 xcmfb OUTP OUTN cmc p1 p1b p2 p2b rst pd vbn VDD VSS cmfb

@@ -26,7 +26,9 @@ MIN_SAT_MARGIN_MV = 0.0
 FRONT_BLOCKS = {"xchop_in", "xvgbias", "xinpair", "xtrimdac", "xchop_fb", "xcaps"}
 BACK_BLOCKS = {"xchop_fold", "xcmfb", "xbias", "xclkgen"}
 FRONT_OTA = {"xtail", "xsinkp", "xsinkn", "xsrcp", "xsrcn"}
-BACK_OTA = {"xcasnp", "xcasnn", "xcaspp", "xcaspn"}
+BACK_OTA = {"xcasnp", "xcasnn", "xcaspp", "xcaspn", "xboostp", "xboostn", "xloadpa", "xloadpb", "xloadna",
+            "xloadnb"}
+RB_DEVICES = ("r.xvgbias.xrbp", "r.xvgbias.xrbn")
 FLOOR_PSD = 1e-40  # V^2/Hz, stands in for an empty group
 
 
@@ -100,9 +102,18 @@ def check_held_op(folder):
 
 # STABILITY
 
-def read_loop(path):
-    table = measure.read_table(path, ["loop_re", "loop_im"])
-    return table["time"], table["loop_re"] + 1j * table["loop_im"]
+def read_loop(folder, name):
+    """Loop gain from a voltage and a current injection at the same break (Middlebrook's formula).
+
+    Each injection alone is off by the impedance ratio across the break, which
+    grows at high frequency with the feedback chopper's on-resistance.
+    """
+    tables = [measure.read_table(Path(folder) / f"{name}{kind}.txt", ["loop_re", "loop_im"]) for kind in "vi"]
+    frequency = tables[0]["time"]
+    if tables[1]["time"].shape != frequency.shape or not np.allclose(tables[1]["time"], frequency, rtol=1e-6, atol=0):
+        raise ValueError(f"{name}: the two injections were swept on different grids")
+    voltage, current = (table["loop_re"] + 1j * table["loop_im"] for table in tables)
+    return frequency, (voltage * current - 1) / (voltage + current + 2)
 
 
 def gain_db_at(frequency, loop_gain, point):
@@ -117,7 +128,7 @@ def stability(folder):
     figures, margins, gains = {}, [], []
     for phase in PHASES:
         for loop in ("dm", "cm"):
-            frequency, loop_gain = read_loop(folder / f"{loop}{phase}.txt")
+            frequency, loop_gain = read_loop(folder, f"{loop}{phase}")
             phase_margin, crossing = measure.phase_margin(frequency, loop_gain)
             figures[f"pm_{loop}{phase}_deg"] = phase_margin
             figures[f"ugf_{loop}{phase}_khz"] = crossing / 1e3
@@ -185,15 +196,16 @@ def held_phase_noise(folder, phase):
 
     totals = device_totals(columns)
     squares = {name: value**2 for name, value in totals.items()}
-    if not np.allclose(sum(squares.values()), columns["onoise_spectrum"]**2, rtol=1e-3):
+    if not np.allclose(sum(squares.values()), columns["onoise_spectrum"]**2, rtol=1e-3, atol=0):
         raise ValueError(f"noise{phase}.txt: the devices do not add up to the output noise")
     groups = {"front": 0.0, "back": 0.0, "bench": 0.0}
     for name, square in squares.items():
-        groups[group(name)] = groups[group(name)] + square
-    rb = sum((square for name, square in squares.items() if name.startswith("r.xvgbias.")), np.zeros_like(frequency))
+        kind = group(name)
+        groups[kind] = groups[kind] + square
+    rb = sum((square for name, square in squares.items() if name.startswith(RB_DEVICES)), np.zeros_like(frequency))
 
     fold = measure.read_table(Path(folder) / f"fold{phase}.txt", ["gain"])
-    if fold["time"].shape != frequency.shape or not np.allclose(fold["time"], frequency, rtol=1e-6):
+    if fold["time"].shape != frequency.shape or not np.allclose(fold["time"], frequency, rtol=1e-6, atol=0):
         raise ValueError(f"fold{phase}.txt: frequencies differ from the noise sweep")
     if np.any(fold["gain"] <= 0):
         raise ValueError(f"fold{phase}.txt: zero gain")
@@ -214,20 +226,22 @@ def held_phase_noise(folder, phase):
 def noise(folder):
     phases = [held_phase_noise(folder, phase) for phase in PHASES]
     frequency = phases[0]["frequency"]
-    if any(part["frequency"].shape != frequency.shape or not np.allclose(part["frequency"], frequency)
-           for part in phases):
+    if any(part["frequency"].shape != frequency.shape
+           or not np.allclose(part["frequency"], frequency, rtol=1e-6, atol=0) for part in phases):
         raise ValueError("the phases were swept on different grids")
     mean = {key: sum(part[key] for part in phases) / len(phases) for key in ("front", "back", "held", "rb")}
     if not np.all(mean["rb"] > 0):
         raise ValueError("the bias resistors make no noise")
 
+    def chopped(front, back):
+        return 1e9 * measure.chopped_noise(frequency, front, back, CHOPPING_FREQUENCY, BAND, HARMONICS)
+
     floor = np.full(frequency.size, FLOOR_PSD)
     fixture, margin = check_held_op(folder)
-    return {"noise_nv": 1e9 * measure.chopped_noise(frequency, mean["front"], mean["back"], CHOPPING_FREQUENCY,
-                                                     BAND, HARMONICS),
-            "front_nv": 1e9 * measure.chopped_noise(frequency, mean["front"], floor, CHOPPING_FREQUENCY, BAND, HARMONICS),
+    return {"noise_nv": chopped(mean["front"], mean["back"]),
+            "front_nv": chopped(mean["front"], floor),
             "back_nv": 1e9 * math.sqrt(band_average(frequency, mean["back"])),
-            "rb_nv": 1e9 * measure.chopped_noise(frequency, mean["rb"], floor, CHOPPING_FREQUENCY, BAND, HARMONICS),
+            "rb_nv": chopped(mean["rb"], floor),
             "unchopped_nv": 1e9 * math.sqrt(band_average(frequency, mean["held"])),
             "gm_input_us": 1e6 * sum(part["transconductance"] for part in phases) / len(phases),
             "fixture_na": fixture,

@@ -15,14 +15,16 @@ SETTLE = 100e-6
 PERIODS = 10
 PROBE_CODE = 15
 
-# Ripple model of the amplifier at typical. Only their product matters for
-# the code, which the currents below decide.
-GM = 340e-6
+# RIPPLE MODEL AT TYPICAL
+# Only the product of these scales the model ripple. The code follows from the
+# measured currents alone.
+GM = 500e-6
 F_CL = 28e3
 BETA = 1 / 122
 F_CH = 1 / CHOP_PERIOD
 
-BLOCK_FIGURES = [f"idiff{phase}_{code}_na" for phase in (1, 2) for code in ("zero", "plus", "minus")]
+BLOCK_FIGURES = ["idiff1_zero_na", "idiff1_plus_na", "idiff2_plus_na", "idiff2_zero_na",
+                 "icm_max_na", "tail_min_ua", "pair_dvt_uv"]
 
 
 # DECKS
@@ -111,8 +113,11 @@ def simulate(folder, name, text):
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     output = log.read_text()
+    # A failed operating point goes on silently as a transient one, so it is
+    # caught here with the errors.
     errors = [line for line in output.split("\n")
-              if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "Timestep too small" in line]
+              if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)
+              or "Timestep too small" in line or "Transient op started" in line]
     if done.returncode != 0 or errors:
         raise RuntimeError(f"ngspice failed in {path}: {errors[0] if errors else done.returncode}")
     return output
@@ -121,16 +126,19 @@ def simulate(folder, name, text):
 # TRIM CONDITION
 
 def block_currents(values):
-    """Offset current and DAC step in A from the held-phase currents in nA.
+    """Offset current and DAC step in A from the held-phase figures of the block run.
 
-    In phase 1 the p-side branch (jp and tp) feeds OUTN, in phase 2 OUTP, so
-    half the change between phases is the current that CHf chops.
+    Held in phase 1, the p-side branch (jp and tp) feeds OUTN, and in phase 2
+    OUTP, so half the change between the phases is the current that CHf chops.
     """
-    chopped = {code: (values[f"idiff2_{code}_na"] - values[f"idiff1_{code}_na"]) / 2e9
-               for code in ("zero", "plus", "minus")}
-    step = (chopped["plus"] - chopped["minus"]) / (2 * PROBE_CODE)
+    if not values["tail_min_ua"] > 10:
+        raise ValueError(f"tail current {values['tail_min_ua']} uA: the bias did not start")
+    if not abs(values["icm_max_na"]) < 100:
+        raise ValueError(f"common-mode current {values['icm_max_na']} nA: cmc did not settle")
+    chopped = {code: (values[f"idiff2_{code}_na"] - values[f"idiff1_{code}_na"]) / 2e9 for code in ("zero", "plus")}
+    step = (chopped["plus"] - chopped["zero"]) / PROBE_CODE
     if not step > 0:
-        raise ValueError(f"DAC step {step * 1e9:.4g} nA: the trim DAC does not inject into jp for positive codes")
+        raise ValueError(f"DAC step {step * 1e9:.4g} nA: positive codes must inject into jp")
     return chopped["zero"], step
 
 
@@ -142,14 +150,14 @@ def window():
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    seed = int(os.environ["SIGNOFF_SEED"] or 1)
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     netlist = os.environ["SIGNOFF_NETLIST"]
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # OFFSET AND STEP AT THE TRIM CONDITION
     text = compose(ROOT / "bench/trim_block.sp", trim_header(seed, has_mismatch(header)), netlist)
-    block = parse_figures(simulate(folder, "block", text), BLOCK_FIGURES + ["pair_dvt_uv"])
+    block = parse_figures(simulate(folder, "block", text), BLOCK_FIGURES)
     offset, step = block_currents(block)
 
     # CODE ON THE RIPPLE MODEL

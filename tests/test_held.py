@@ -1,0 +1,226 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ratchop import held
+
+ROOT = Path(__file__).parent.parent
+LOOP_GRID = np.geomspace(1.0, 1e8, 161)
+NOISE_GRID = np.geomspace(10.0, 1e6, 51)
+WEIGHTS = [8 / (math.pi**2 * k**2) for k in (1, 3, 5, 7, 9)]
+
+PAIR = "m.xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt"
+CASCODE = "m.xota.xcasnp.msky130_fd_pr__nfet_01v8"
+RB = "r.xvgbias.xrbp1.rbody"
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = [" ".join(f"{columns[name][index]: .10e}" for name in names) for index in range(len(columns[names[0]]))]
+    path.write_text(" " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def write_op(folder, phase, cm_shift=0.01, fixture=0.3, margin=140.0):
+    high, low = (1.8, 0.0) if phase == 1 else (0.0, 1.8)
+    lines = [f"cm_shift_mv = {cm_shift}", f"fixture_na = {fixture}", f"sat_margin_mv = {margin}"]
+    lines += [f"v({name}1) = {high}" for name in "qpf"] + [f"v({name}2) = {low}" for name in "qpf"]
+    (folder / f"op{phase}.txt").write_text("\n".join(lines) + "\n")
+
+
+def two_pole(gain, first, second):
+    return gain / ((1 + 1j * LOOP_GRID / first) * (1 + 1j * LOOP_GRID / second))
+
+
+def write_loop(folder, name, loop, frequency=LOOP_GRID):
+    # the break sees a source-to-load impedance ratio that grows with frequency
+    ratio = 0.004 + 1j * frequency / 3e7
+    for kind, measured in (("v", loop * (1 + ratio) + ratio), ("i", loop * (1 + 1 / ratio) + 1 / ratio)):
+        write_table(folder / f"{name}{kind}.txt", {"frequency": frequency, "loop_re": measured.real,
+                                                   "loop_im": measured.imag})
+
+
+def stability_folder(folder, second_poles):
+    for phase in held.PHASES:
+        write_op(folder, phase)
+        for loop in ("dm", "cm"):
+            write_loop(folder, f"{loop}{phase}", two_pole(1e4, 10.0, second_poles[f"{loop}{phase}"]))
+    return folder
+
+
+def margin_of(second):
+    crossing = held.measure.phase_margin(LOOP_GRID, two_pole(1e4, 10.0, second))[1]
+    return 180 - math.degrees(math.atan(crossing / 10.0) + math.atan(crossing / second))
+
+
+# STABILITY
+
+def test_read_loop_removes_injection_error(tmp_path):
+    loop = two_pole(1e4, 10.0, 1e5)
+    write_loop(tmp_path, "dm1", loop)
+    frequency, measured = held.read_loop(tmp_path, "dm1")
+    assert frequency == pytest.approx(LOOP_GRID, rel=1e-9)
+    assert np.allclose(measured, loop, rtol=1e-6, atol=1e-9)
+    voltage = held.measure.read_table(tmp_path / "dm1v.txt", ["loop_re", "loop_im"])
+    assert abs(voltage["loop_re"][-1] + 1j * voltage["loop_im"][-1]) > 1
+
+
+def test_read_loop_grids_differ(tmp_path):
+    write_loop(tmp_path, "dm1", two_pole(1e4, 10.0, 1e5))
+    shifted = tmp_path / "shifted"
+    shifted.mkdir()
+    write_loop(shifted, "dm1", two_pole(1e4, 10.0, 1e5), frequency=1.001 * LOOP_GRID)
+    (tmp_path / "dm1i.txt").write_text((shifted / "dm1i.txt").read_text())
+    with pytest.raises(ValueError):
+        held.read_loop(tmp_path, "dm1")
+
+
+@pytest.mark.parametrize("weak", ["dm1", "cm1", "dm2", "cm2"])
+def test_stability_worst_margin(tmp_path, weak):
+    poles = {name: 1e7 for name in ("dm1", "cm1", "dm2", "cm2")}
+    poles[weak] = 1e5
+    figures = held.stability(stability_folder(tmp_path, poles))
+    assert figures["pm_deg"] == pytest.approx(margin_of(1e5), abs=0.05)
+    assert figures[f"pm_{weak}_deg"] == pytest.approx(figures["pm_deg"])
+    assert all(figures[f"pm_{name}_deg"] > 85 for name in poles if name != weak)
+    assert figures["ugf_dm1_khz"] == pytest.approx(1e2 if weak != "dm1" else 78.6, rel=0.01)
+
+
+def test_stability_loop_gain(tmp_path):
+    figures = held.stability(stability_folder(tmp_path, {"dm1": 1e7, "cm1": 1e7, "dm2": 1e7, "cm2": 1e7}))
+    assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(1e4 / math.hypot(1, 100)), abs=0.01)
+    assert figures["sat_margin_mv"] == 140.0
+
+
+@pytest.mark.parametrize("change", [
+    {"cm_shift": 12.0}, {"fixture": 500.0}, {"margin": -3.0},
+])
+def test_stability_bad_operating_point(tmp_path, change):
+    folder = stability_folder(tmp_path, {"dm1": 1e7, "cm1": 1e7, "dm2": 1e7, "cm2": 1e7})
+    write_op(folder, 2, **change)
+    with pytest.raises(ValueError):
+        held.stability(folder)
+
+
+def test_stability_same_phase_twice(tmp_path):
+    folder = stability_folder(tmp_path, {"dm1": 1e7, "cm1": 1e7, "dm2": 1e7, "cm2": 1e7})
+    write_op(folder, 2)
+    (folder / "op2.txt").write_text((folder / "op1.txt").read_text())
+    with pytest.raises(ValueError):
+        held.stability(folder)
+
+
+@pytest.mark.parametrize("garble", ["missing", "text", "short", "no_value"])
+def test_stability_garbled(tmp_path, garble):
+    folder = stability_folder(tmp_path, {"dm1": 1e7, "cm1": 1e7, "dm2": 1e7, "cm2": 1e7})
+    if garble == "missing":
+        (folder / "cm2i.txt").unlink()
+    elif garble == "text":
+        (folder / "dm1v.txt").write_text(" frequency loop_re loop_im\n1 2 x\n2 3 4\n")
+    elif garble == "short":
+        (folder / "dm1v.txt").write_text(" frequency loop_re loop_im\n1 2 0\n2 3 0\n")
+    else:
+        text = (folder / "op1.txt").read_text()
+        (folder / "op1.txt").write_text(text.replace("sat_margin_mv = 140.0", "sat_margin_mv = nan"))
+    with pytest.raises(ValueError):
+        held.stability(folder)
+
+
+# NOISE
+
+def noise_folder(folder, front_nv=20.0, back_nv=10.0, rb_nv=5.0, transconductance=300e-6):
+    """Held spectra whose chopped figure is known.
+
+    The input gain carries the Rb high-pass of a held phase, the folding-node
+    gain does not, so a back device referred through the input gain reads high.
+    """
+    folder.mkdir(exist_ok=True)
+    omega_tau = NOISE_GRID / 1.3e3
+    input_gain = 100 * omega_tau / np.sqrt(1 + omega_tau**2)
+    fold_gain = np.full(NOISE_GRID.size, 100 / transconductance)
+    devices = {
+        PAIR: front_nv * 1e-9 * input_gain,
+        CASCODE: back_nv * 1e-9 * transconductance * fold_gain,
+        RB: rb_nv * 1e-9 * (1e5 / NOISE_GRID) * input_gain,
+        "rck": np.full(NOISE_GRID.size, 3e-7),
+    }
+    output = np.sqrt(sum(value**2 for value in devices.values()))
+    for phase in held.PHASES:
+        write_op(folder, phase)
+        columns = {"frequency": NOISE_GRID, "inoise_spectrum": output / input_gain}
+        for name, value in devices.items():
+            total, separator = (f"onoise.{name}", ".") if name.startswith("m.") else (f"onoise_{name}", "_")
+            columns[total] = value
+            columns[total + separator + "thermal"] = value
+            columns[total + separator + "1overf"] = 0 * value
+        columns["onoise_spectrum"] = output
+        write_table(folder / f"noise{phase}.txt", columns)
+        write_table(folder / f"fold{phase}.txt", {"frequency": NOISE_GRID, "gain": fold_gain})
+    return folder
+
+
+def test_noise_known_answer(tmp_path):
+    figures = held.noise(noise_folder(tmp_path))
+    front = 20.0**2 * sum(WEIGHTS) + sum(w * (5.0 / k)**2 for w, k in zip(WEIGHTS, (1, 3, 5, 7, 9)))
+    assert figures["front_nv"] == pytest.approx(math.sqrt(front), rel=1e-3)
+    assert figures["back_nv"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["noise_nv"] == pytest.approx(math.sqrt(front + 100.0), rel=1e-3)
+    assert figures["rb_nv"] == pytest.approx(math.sqrt(sum(w * (5.0 / k)**2 for w, k in zip(WEIGHTS, (1, 3, 5, 7, 9)))),
+                                             rel=1e-3)
+    assert figures["gm_input_us"] == pytest.approx(300.0, rel=1e-3)
+    assert figures["unchopped_nv"] > 100 * figures["noise_nv"]
+
+
+def test_noise_scales_with_back(tmp_path):
+    low = held.noise(noise_folder(tmp_path / "low", back_nv=10.0))
+    high = held.noise(noise_folder(tmp_path / "high", back_nv=30.0))
+    assert high["back_nv"] == pytest.approx(3 * low["back_nv"], rel=1e-3)
+    assert high["front_nv"] == pytest.approx(low["front_nv"], rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["missing_fold", "sum", "unknown_block", "grid", "no_rb", "text"])
+def test_noise_garbled(tmp_path, garble):
+    folder = noise_folder(tmp_path)
+    path = folder / "noise2.txt"
+    text = path.read_text()
+    if garble == "missing_fold":
+        (folder / "fold1.txt").unlink()
+    elif garble == "sum":
+        columns = held.read_columns(path)
+        columns["onoise_spectrum"] = 1.1 * columns["onoise_spectrum"]
+        write_table(path, {"frequency": columns.pop("time"), **columns})
+    elif garble == "unknown_block":
+        path.write_text(text.replace("onoise.m.xota.xcasnp.", "onoise.m.xspare.xcasnp."))
+    elif garble == "grid":
+        write_table(folder / "fold2.txt", {"frequency": 1.01 * NOISE_GRID, "gain": np.full(NOISE_GRID.size, 1e5)})
+    elif garble == "no_rb":
+        noise_folder(folder, rb_nv=0.0)
+    else:
+        path.write_text(text.replace("e-", "e_", 1))
+    with pytest.raises(ValueError):
+        held.noise(folder)
+
+
+# COMMAND
+
+def run_post(folder, bench):
+    return subprocess.run([sys.executable, "-m", "ratchop.held", bench], cwd=ROOT, capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+
+
+def test_post_prints_figures(tmp_path):
+    stability_folder(tmp_path, {"dm1": 1e7, "cm1": 1e7, "dm2": 1e7, "cm2": 1e5})
+    result = run_post(tmp_path, "stability")
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["pm_deg"]) == pytest.approx(margin_of(1e5), abs=0.05)
+
+
+@pytest.mark.parametrize("bench", ["stability", "noise", "nonsense"])
+def test_post_fails_on_empty_folder(tmp_path, bench):
+    result = run_post(tmp_path, bench)
+    assert result.returncode != 0
+    assert "=" not in result.stdout

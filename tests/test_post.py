@@ -1,0 +1,86 @@
+import math
+
+import numpy as np
+import pytest
+
+from ratchop import post
+
+
+def write_wave(path, time, vod):
+    with open(path, "w") as file:
+        file.write("time vod\n")
+        for t, v in zip(time, vod):
+            file.write(f"{t:.12e} {v:.12e}\n")
+
+
+def chopped_output(time, level, ripple, enable, tau):
+    """A settled level with a square ripple at the chopping rate and a first-order start."""
+    phase = np.floor((time - post.CLOCK_START) / (post.CHOP_PERIOD / 2)) % 2
+    square = np.where(phase == 0, ripple / 2, -ripple / 2)
+    start = np.where(time > enable, 1 - np.exp(-(time - enable) / tau), 0.0)
+    return level * start + square
+
+
+# AMP AND FULLSCALE
+
+def test_amp_gain_from_sine(tmp_path):
+    time = np.linspace(0, 1.2e-3, 24001)
+    write_wave(tmp_path / "wave.txt", time, 0.2 * np.sin(2 * math.pi * 1e3 * time))
+    figures = post.amp(tmp_path)
+    assert figures["out_mv"] == pytest.approx(200, rel=1e-4)
+    assert figures["gain_db"] == pytest.approx(40, abs=1e-3)
+
+
+def test_fullscale_ignores_offset_and_ripple(tmp_path):
+    time = np.linspace(0, 1.2e-3, 48001)
+    vod = 0.39 * np.sin(2 * math.pi * 1e3 * time + 0.3) + 0.01 + chopped_output(time, 0, 0.02, 0, 1)
+    write_wave(tmp_path / "wave.txt", time, vod)
+    assert post.fullscale(tmp_path)["out_mv"] == pytest.approx(390, rel=1e-3)
+
+
+def test_missing_wave_fails(tmp_path):
+    with pytest.raises(ValueError):
+        post.fullscale(tmp_path)
+
+
+# OFFSET
+
+def test_offset_and_ripple(tmp_path):
+    time = np.linspace(0, 260e-6, 26001)
+    vod = chopped_output(time, -3e-3, 40e-3, 1e-6, 10e-6)
+    write_wave(tmp_path / "wave.txt", time, vod)
+    figures = post.offset(tmp_path)
+    assert figures["offset_uv"] == pytest.approx(30, rel=1e-3)
+    assert figures["ripple_pretrim_mv"] == pytest.approx(40, rel=1e-3)
+
+
+# STARTUP
+
+def test_settling_time_of_exponential():
+    time = np.linspace(0, 320e-6, 64001)
+    enable = 5e-6
+    tau = 8e-6
+    vod = chopped_output(time, 0.4, 0.01, enable, tau)
+    settle = post.settling(time, vod, enable)
+    # The period average enters the 0.1% band 6.9 time constants after enable,
+    # and the figure is the end of that chopping period.
+    exact = tau * math.log(1000)
+    assert exact < settle < exact + 2 * post.CHOP_PERIOD
+
+
+def test_settling_never_reached_fails():
+    time = np.linspace(0, 320e-6, 32001)
+    vod = 0.4 * (time / time[-1])
+    with pytest.raises(ValueError):
+        post.settling(time, vod, 1e-6)
+
+
+def test_startup_reads_all_cases(tmp_path):
+    time = np.linspace(0, 320e-6, 32001)
+    taus = [5e-6, 6e-6, 7e-6, 9e-6]
+    for index, ((level, enable), tau) in enumerate(zip(post.STARTUP_CASES, taus)):
+        write_wave(tmp_path / f"case{index}.txt", time, chopped_output(time, 100 * level, 0.008, enable, tau))
+    figures = post.startup(tmp_path)
+    assert len(figures["settle_us"]) == 4
+    assert figures["settle_us"][3] > figures["settle_us"][0]
+    assert figures["ripple100_mv"] == pytest.approx([8, 8, 8, 8], rel=1e-2)

@@ -1,0 +1,120 @@
+import pytest
+
+from ratchop import trim, trim_bench
+from ratchop.trim_bench import block_currents, compose, has_mismatch, kit_section, parse_figures, window
+
+BLOCK_LOG = """\
+No. of Data Rows : 4
+pair_dvt_uv = 8.3492179731e+02
+idiff1_zero_na = -4.333689104e+02
+idiff1_plus_na = -1.255571645e+03
+idiff2_plus_na = 1.2229274415e+03
+idiff2_zero_na = 4.0090684642e+02
+icm_max_na = 2.7136e+00
+tail_min_ua = 6.5427511895e+01
+supply              =  1.800000e+00 from=  1.000000e-04 to=  2.000000e-04
+"""
+
+
+def block(offset_na, step_na, unchopped_na=-16.0, **extra):
+    """Held-phase currents of an OTA with a known chopped offset and DAC step."""
+    values = {"icm_max_na": 3.0, "tail_min_ua": 65.0, "pair_dvt_uv": 0.0}
+    for code, name in ((0, "zero"), (trim_bench.PROBE_CODE, "plus")):
+        chopped = offset_na + code * step_na
+        values[f"idiff1_{name}_na"] = unchopped_na - chopped
+        values[f"idiff2_{name}_na"] = unchopped_na + chopped
+    values.update(extra)
+    return values
+
+
+# PRINTED FIGURES
+
+def test_parse_figures():
+    values = parse_figures(BLOCK_LOG, trim_bench.BLOCK_FIGURES + ["supply"])
+    assert values["idiff1_zero_na"] == pytest.approx(-433.3689104)
+    assert values["idiff2_plus_na"] == pytest.approx(1222.9274415)
+    assert values["supply"] == pytest.approx(1.8)
+
+
+def test_parse_figures_last_print_counts():
+    assert parse_figures("code = 3\ncode = -4\n", ["code"]) == {"code": -4.0}
+
+
+@pytest.mark.parametrize("text", ["", "idiff1_zero_na = \n", "idiff1_zero_na = abc\n",
+                                  "idiff1_zero_na = nan\n", "idiff1_zero_na = inf\n", "idiff1_zero = 1.0\n"])
+def test_parse_figures_garbled(text):
+    with pytest.raises(ValueError):
+        parse_figures(text, ["idiff1_zero_na"])
+
+
+# OFFSET CURRENT AND STEP
+
+def test_block_currents_from_log():
+    offset, step = block_currents(parse_figures(BLOCK_LOG, trim_bench.BLOCK_FIGURES))
+    assert offset == pytest.approx(417.1379e-9, rel=1e-5)
+    assert step == pytest.approx(54.8074e-9, rel=1e-5)
+
+
+@pytest.mark.parametrize("offset_na, code", [(180.0, -4), (-180.0, 4), (120.0, -2), (-760.0, 15)])
+def test_block_currents_known_answer(offset_na, code):
+    offset, step = block_currents(block(offset_na, 50.0))
+    assert offset == pytest.approx(offset_na * 1e-9, rel=1e-9)
+    assert step == pytest.approx(50e-9, rel=1e-9)
+    chosen, _ = trim.trim_on_model(offset, step, trim_bench.GM, trim_bench.F_CL, trim_bench.BETA, trim_bench.F_CH)
+    assert chosen == code
+
+
+def test_block_currents_phases_swapped():
+    values = block(180.0, 50.0)
+    swapped = {**values}
+    for name in ("zero", "plus"):
+        swapped[f"idiff1_{name}_na"], swapped[f"idiff2_{name}_na"] = values[f"idiff2_{name}_na"], values[f"idiff1_{name}_na"]
+    with pytest.raises(ValueError):
+        block_currents(swapped)
+
+
+@pytest.mark.parametrize("extra", [{"tail_min_ua": 0.01}, {"icm_max_na": 2500.0}, {"icm_max_na": -2500.0}])
+def test_block_currents_bad_bias(extra):
+    with pytest.raises(ValueError):
+        block_currents(block(180.0, 50.0, **extra))
+
+
+def test_block_currents_dead_dac():
+    with pytest.raises(ValueError):
+        block_currents(block(180.0, 0.0))
+
+
+# DECKS
+
+def test_window():
+    start, stop = window()
+    assert start == pytest.approx(102.5e-6)
+    assert stop == pytest.approx(202.5e-6)
+
+
+def test_kit_section():
+    lines = kit_section("tt_mm")
+    assert ".param MC_MM_SWITCH=1" in lines
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert includes and all(path.startswith("/") for path in includes)
+    assert any(path.endswith("continuous/parameters_fet_tt.spice") for path in includes)
+    with pytest.raises(ValueError):
+        kit_section("no_such_section")
+
+
+def test_has_mismatch():
+    assert has_mismatch(".param MC_MM_SWITCH=1\n.option seed=3\n")
+    assert not has_mismatch("* nominal\n.param MC_MM_SWITCH=0\n")
+
+
+def test_compose():
+    text = compose(trim_bench.ROOT / "bench/trim_confirm.sp", "* HEADER", "/tmp/cells.spice", ".param code4=1")
+    lines = text.split("\n")
+    assert lines[0].startswith("* ratchop")
+    assert lines[1] == '.include "/tmp/cells.spice"'
+    assert not any(line.lstrip().lower().startswith((".lib", ".include")) for line in lines[2:])
+    assert ".subckt ratchop VDD VSS INP INN OUTP OUTN CLK EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4" in lines
+    assert any(line.startswith("xdut ") for line in lines)
+    # the corner and the code come after the fixture's defaults
+    assert lines.index("* HEADER") == lines.index(".control") - 1
+    assert lines.index(".param code4=1") < lines.index("* HEADER")
