@@ -15,7 +15,7 @@ CTRL_V := build/ctrl/ratchop_ctrl.v
 
 all: typical
 
-build: $(CTRL_SP) netlist/caps.sp
+build: $(CTRL_SP) build/gen/caps.sp
 
 # Logic: Yosys maps the RTL onto sky130_fd_sc_hd, then the gate netlist becomes a
 # SPICE subcircuit of the kit's cells, simulated as transistors.
@@ -26,8 +26,10 @@ $(CTRL_V): rtl/ratchop_ctrl.sv scripts/synth_ctrl.tcl
 $(CTRL_SP): $(CTRL_V) scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $(CTRL_V) $@
 
-# The MIM arrays are typed out by a script; the output is committed with it.
-netlist/caps.sp: scripts/caps_netlist.py
+# The MIM arrays are typed out by a script. Its output is committed as
+# netlist/caps.sp, and sign-off compares that copy with this one.
+build/gen/caps.sp: scripts/caps_netlist.py
+	mkdir -p build/gen
 	$(PYTHON) scripts/caps_netlist.py $@
 
 typical: build

@@ -51,8 +51,8 @@ bcmc xdut.cmc 0 v = 0.75 + 0.2*tanh(5e6*(i(vop)+i(von)))
 .control
 save vop#branch von#branch xdut.cmc @m.xdut.xota.xtail.msky130_fd_pr__pfet_01v8[id]
 dc vcase 0 3 1
-let pair_dvt_uv = 1e6*(@m.xdut.xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] - @m.xdut.xinpair.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto])
-print pair_dvt_uv
+let source_dvt_uv = 1e6*(@m.xdut.xota.xsrcp.msky130_fd_pr__pfet_01v8[delvto] - @m.xdut.xota.xsrcn.msky130_fd_pr__pfet_01v8[delvto])
+print source_dvt_uv
 
 * CURRENT INTO OUTP LESS CURRENT INTO OUTN
 let idiff = 1e9*(i(vop)-i(von))

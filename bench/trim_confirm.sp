@@ -9,7 +9,7 @@ tran 50n 203u 0 100n
 let vod = v(outp)-v(outn)
 wrdata confirm.txt vod
 meas tran supply avg v(vdd) from=100u to=200u
-let pair_dvt_uv = 1e6*(@m.xdut.xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] - @m.xdut.xinpair.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto])
-print pair_dvt_uv
+let source_dvt_uv = 1e6*(@m.xdut.xota.xsrcp.msky130_fd_pr__pfet_01v8[delvto] - @m.xdut.xota.xsrcn.msky130_fd_pr__pfet_01v8[delvto])
+print source_dvt_uv
 .endc
 .end

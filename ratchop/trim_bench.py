@@ -24,7 +24,7 @@ BETA = 1 / 122
 F_CH = 1 / CHOP_PERIOD
 
 BLOCK_FIGURES = ["idiff1_zero_na", "idiff1_plus_na", "idiff2_plus_na", "idiff2_zero_na",
-                 "icm_max_na", "tail_min_ua", "pair_dvt_uv"]
+                 "icm_max_na", "tail_min_ua", "source_dvt_uv"]
 
 
 # DECKS
@@ -167,12 +167,12 @@ def main():
     bits = trim.code_to_bits(code)
     params = ".param " + " ".join(f"code{index}={bit}" for index, bit in enumerate(bits))
     text = compose(ROOT / "bench/trim_confirm.sp", header, netlist, params)
-    confirm = parse_figures(simulate(folder, "confirm", text), ["supply", "pair_dvt_uv"])
-    # The pair's threshold difference has no corner part, so it must repeat
-    # exactly when both runs draw the same mismatch.
-    if abs(confirm["pair_dvt_uv"] - block["pair_dvt_uv"]) > 1e-3:
-        raise RuntimeError(f"mismatch differs: pair dVt {block['pair_dvt_uv']} uV at trim, "
-                           f"{confirm['pair_dvt_uv']} uV at the corner")
+    confirm = parse_figures(simulate(folder, "confirm", text), ["supply", "source_dvt_uv"])
+    # The threshold difference of the two PMOS sources has no corner part, so
+    # it must repeat exactly when both runs draw the same mismatch.
+    if abs(confirm["source_dvt_uv"] - block["source_dvt_uv"]) > 1e-3:
+        raise RuntimeError(f"mismatch differs: PMOS source dVt {block['source_dvt_uv']} uV at trim, "
+                           f"{confirm['source_dvt_uv']} uV at the corner")
     if abs(confirm["supply"] - vdd) > 1e-3:
         raise RuntimeError(f"supply {confirm['supply']} V in the confirmation run, corner is {vdd} V")
     table = measure.read_table(folder / "confirm.txt", ["vod"])

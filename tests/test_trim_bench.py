@@ -5,7 +5,7 @@ from ratchop.trim_bench import block_currents, compose, has_mismatch, kit_sectio
 
 BLOCK_LOG = """\
 No. of Data Rows : 4
-pair_dvt_uv = 8.3492179731e+02
+source_dvt_uv = 8.3492179731e+02
 idiff1_zero_na = -4.333689104e+02
 idiff1_plus_na = -1.255571645e+03
 idiff2_plus_na = 1.2229274415e+03
@@ -18,7 +18,7 @@ supply              =  1.800000e+00 from=  1.000000e-04 to=  2.000000e-04
 
 def block(offset_na, step_na, unchopped_na=-16.0, **extra):
     """Held-phase currents of an OTA with a known chopped offset and DAC step."""
-    values = {"icm_max_na": 3.0, "tail_min_ua": 65.0, "pair_dvt_uv": 0.0}
+    values = {"icm_max_na": 3.0, "tail_min_ua": 65.0, "source_dvt_uv": 0.0}
     for code, name in ((0, "zero"), (trim_bench.PROBE_CODE, "plus")):
         chopped = offset_na + code * step_na
         values[f"idiff1_{name}_na"] = unchopped_na - chopped
