@@ -3,7 +3,7 @@
 * common-mode nodes pinned to their settled values through large inductors.
 .include ../netlist/ratchop.sp
 
-.param vdd=1.8 per=10u ck0=0 rfix=1e15 vfixp=0.9 vfixn=0.9 vfixc=0.7 dm=0 dmi=0 cm=0 cmi=0 fold=0 lfix=1e6
+.param vdd=1.8 per=10u ck0=0 rfix=1e15 vfixp=0.9 vfixn=0.9 vfixc=0.7 dm=0 dmi=0 cm=0 cmi=0 fold=0 lfix=1
 
 * SUPPLY AND BRIDGE
 * The bridge resistors are noiseless because the noise figure is the amplifier's own.
