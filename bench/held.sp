@@ -3,7 +3,7 @@
 * common-mode nodes pinned to their settled values through large inductors.
 .include ../netlist/ratchop.sp
 
-.param vdd=1.8 per=10u ck0=0 rfix=1e15 vfixp=0.9 vfixn=0.9 vfixc=0.7 dm=0 dmi=0 cm=0 cmi=0 fold=0 lfix=1
+.param vdd=1.8 per=10u ck0=0 rfix=1e15 vfixp=0.9 vfixn=0.9 vfixc=0.7 dm=0 dmi=0 cm=0 cmi=0 fold=0 lfix=1e-6
 
 * SUPPLY AND BRIDGE
 * The bridge resistors are noiseless because the noise figure is the amplifier's own.
@@ -29,8 +29,8 @@ xcaps ap an bp bn vgp vgn outp outn caps
 xvgbias vgp vgn rst pd vbp vdd 0 vgbias
 xchop_fb outp outn bpx bnx p1 p1b p2 p2b vdd 0 chop_fb
 xinpair vgp vgn tail jp jn vdd inpair
-xota tail jp jn sp sn tp tn up un outp outn cmc vbp vcp vdd 0 ota
-xchop_fold jp jn sp sn tp tn up un f1 f1b f2 f2b vdd 0 chop_fold
+xota tail jp jn sp sn tp tn up un ga gb gp gn outp outn cmc vbp vcp vdd 0 ota
+xchop_fold jp jn sp sn tp tn up un ga gb gp gn f1 f1b f2 f2b vdd 0 chop_fold
 xtrimdac 0 0 0 0 0 jp jn pd vbp vdd 0 trimdac
 xcmfb senp senn cmc p1 p1b p2 p2b rst pd vbn vdd 0 cmfb
 cloadp outp 0 5p

@@ -13,10 +13,10 @@ meas tran settledn avg v(outn) from=160u to=200u
 meas tran settledc avg v(cmc) from=160u to=200u
 let settled_cm = (settledp+settledn)/2
 set settled_cm = "$&settled_cm"
-* The fixtures are 1 H in the transient and 1 TH in the held runs. A large
+* The fixtures are 1 uH in the transient and 1 TH in the held runs. A large
 * inductor behind the open resistor leaves a floating node that stalls the
-* transient at a clock edge, and 1 MH would resonate with the output and cmc
-* capacitance near 30 and 100 Hz.
+* transient at a clock edge (1 H still did at ss_n40C_1v62), and 1 MH would
+* resonate with the output and cmc capacitance near 30 and 100 Hz.
 alterparam vfixp = $&settledp
 alterparam vfixn = $&settledn
 alterparam vfixc = $&settledc

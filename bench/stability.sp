@@ -17,10 +17,10 @@ let drift_mv = 1e3*abs(settledp+settledn-earlierp-earliern)/2
 print drift_mv
 let settled_cm = (settledp+settledn)/2
 set settled_cm = "$&settled_cm"
-* The fixtures are 1 H in the transient and 1 TH in the held runs. A large
+* The fixtures are 1 uH in the transient and 1 TH in the held runs. A large
 * inductor behind the open resistor leaves a floating node that stalls the
-* transient at a clock edge, and 1 MH would resonate with the output and cmc
-* capacitance near 30 and 100 Hz.
+* transient at a clock edge (1 H still did at ss_n40C_1v62), and 1 MH would
+* resonate with the output and cmc capacitance near 30 and 100 Hz.
 alterparam vfixp = $&settledp
 alterparam vfixn = $&settledn
 alterparam vfixc = $&settledc

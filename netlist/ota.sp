@@ -1,4 +1,4 @@
-.subckt ota tail jp jn sp sn tp tn up un outp outn cmc vbp vcp vdd vss
+.subckt ota tail jp jn sp sn tp tn up un ga gb gp gn outp outn cmc vbp vcp vdd vss
 * TAIL
 * 60 P units, 4 um fingers at L = 2 as in the bias reference, since narrow
 * fingers carry less current per um.
@@ -13,17 +13,21 @@ xsinkn jn cmc vss vss sky130_fd_pr__nfet_01v8 w=38 l=4 nf=38 ad=5.9 as=5.9 pd=52
 * REGULATED NMOS CASCODES
 * The folding nodes carry the drains of the pair and the sinks, about 7 uS,
 * so a plain cascode left the output near 15 MOhm and the gain 5% low.
-* Each cascode gate is driven by its own common-source booster that senses the
-* cascode source, which multiplies that side's output resistance by about 200.
-* The booster's threshold also sets the cascode source near 0.34 V.
-xcasnp outn gbp sp vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ 8 uA, L = 2 against low drain voltage
-xcasnn outp gbn sn vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=11.6 as=11.6 pd=82.9 ps=82.9
-xboostp gbp sp vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=16 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ weak inversion at 0.5 uA
-xboostn gbn sn vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=16 ad=11.6 as=11.6 pd=82.9 ps=82.9
-xloadpa gbpa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two P units in series, 0.5 uA
-xloadpb gbp vbp gbpa vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloadna gbna vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloadnb gbn vbp gbna vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each cascode gate is driven by a common-source booster, which multiplies
+* the output resistance by about 200 and sets the folding node near 0.34 V.
+* The boosters sense the folding nodes ahead of the chopper, and the gate quad
+* of the chopper hands each booster's output to the cascode that is connected
+* to its node. Boosters behind the chopper put their own offset there, and the
+* folding-node voltage then alternated with the phase and left about 26 uV of
+* input offset per mV of booster offset.
+xcasnp outn gp sp vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ 8 uA, L = 2 against low drain voltage
+xcasnn outp gn sn vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=11.6 as=11.6 pd=82.9 ps=82.9
+xboostp ga jp vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=16 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ weak inversion at 0.5 uA
+xboostn gb jn vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=16 ad=11.6 as=11.6 pd=82.9 ps=82.9
+xloadpa gam vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two P units in series, 0.5 uA
+xloadpb ga vbp gam vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadna gbm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadnb gb vbp gbm vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS SOURCES
 * 8 P units each; chopped by the top quad of the folding-node chopper.

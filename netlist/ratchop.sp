@@ -25,8 +25,8 @@ xchop_fb OUTP OUTN bp bn p1 p1b p2 p2b VDD VSS chop_fb
 
 * OTA
 xinpair vgp vgn tail jp jn VDD inpair
-xota tail jp jn sp sn tp tn up un OUTP OUTN cmc vbp vcp VDD VSS ota
-xchop_fold jp jn sp sn tp tn up un f1 f1b f2 f2b VDD VSS chop_fold
+xota tail jp jn sp sn tp tn up un ga gb gp gn OUTP OUTN cmc vbp vcp VDD VSS ota
+xchop_fold jp jn sp sn tp tn up un ga gb gp gn f1 f1b f2 f2b VDD VSS chop_fold
 xtrimdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 jp jn pd vbp VDD VSS trimdac
 xcmfb OUTP OUTN cmc p1 p1b p2 p2b rst pd vbn VDD VSS cmfb
 .ends ratchop

@@ -62,6 +62,14 @@ Two requirements on the user follow from the design:
 
 The production trim shorts the inputs, takes the output ripple at the chopping frequency for each code on a ripple model, and sets the code that minimises it (`ratchop/trim.py`). The `trim` bench runs that procedure for each mismatch sample. It measures the OTA offset current and the DAC step on transistors at tt_27C_1v80 with the kit's typical mismatch section and the sample's seed, chooses the code, and confirms it with one whole-circuit run at the corner.
 
+## Records
+
+Runs too long or too rare for CI are configured in `records/ratchop_records.toml` and recorded here, failures too.
+
+| Run | Corner | Result |
+|---|---|---|
+| `signoff sim records/ratchop_records.toml ramp` (whole circuit, supply ramp 0 to 1.62 V in 100 us, EN tied high, clock from 112.5 us, 4 mV DC input) | ss_n40C_1v62 | rst still high at the end of the ramp, rdy at 50 us, rst released at 122.5 us on the first rising CLK edge after capture, output 383.6 mV (average over 400 to 450 us), 10 us averages within 0.2% of final from 160 us on |
+
 ## Run time
 
 RUN_TIME
