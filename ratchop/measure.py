@@ -29,9 +29,20 @@ def read_table(path, names):
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite value")
 
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
+    # wrdata prints 11 digits, so two points closer than that share a time
+    # stamp. Such a repeat is dropped when its values agree; any other repeat
+    # or a step back in time is an error.
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
         raise ValueError(f"{path}: time is not increasing")
+    repeats = np.flatnonzero(steps == 0)
+    if repeats.size:
+        span = np.ptp(data[:, 1:], axis=0)
+        tolerance = 1e-6 * np.where(span > 0, span, 1.0)
+        if np.any(np.abs(data[repeats + 1, 1:] - data[repeats, 1:]) > tolerance):
+            raise ValueError(f"{path}: repeated time with different values")
+        data = np.delete(data, repeats + 1, axis=0)
+    time = data[:, 0]
 
     table = {"time": time}
     for name in names:

@@ -45,6 +45,15 @@ def test_read_garbled(tmp_path, text):
         read_table(path, ["v(a)"])
 
 
+def test_read_repeated_time_stamp(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n0 1\n1.0425020000e-03 4.5080476861e-02\n"
+                    "1.0425020000e-03 4.5080476888e-02\n2e-3 2\n")
+    table = read_table(path, ["v(a)"])
+    assert list(table["time"]) == [0, 1.042502e-3, 2e-3]
+    assert table["v(a)"][1] == pytest.approx(4.5080476861e-02, rel=1e-12)
+
+
 def test_read_missing_file(tmp_path):
     with pytest.raises(ValueError):
         read_table(tmp_path / "none.txt", ["v(a)"])

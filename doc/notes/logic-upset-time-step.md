@@ -3,3 +3,5 @@
 In a 1.2 ms whole-circuit run at tt_27C_1v80 the output fell to zero for one clock period at 272 us and then settled again. rst had risen for one period with EN and rdy steady. Saving the logic's nets (scratch run of 280 us) showed that the capture flip-flop, a kit dfrtn_1 whose D is tied high, went to 0 on a rising CLK edge. ngspice had crossed the 2 ns clock edge in two steps of about 1 ns, and Newton's method converged to the latch's other stable state. A flip-flop with its data and reset steady cannot do this in silicon.
 
 Fix: every run uses Gear integration (`method=gear` in the sign-off configuration). The same 280 us run then keeps rst low, at 1.5 times the run time. A tighter truncation tolerance (trtol=1) also cured it, at twice the run time.
+
+The same upset came back at 272.5 us at tt_27C_1v80 after the cascode boosters were moved ahead of the folding-node chopper, with Gear alone. A 320 us start-up probe kept rst low with reltol=1e-4, trtol=1 or trtol=3 added to Gear. We kept reltol=1e-4, which tightens both the Newton and the truncation tolerance. The start-up bench then ran clean at all three corners, in 1.6 times the time of Gear alone.

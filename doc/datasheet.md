@@ -1,0 +1,62 @@
+# ratchop datasheet
+
+ratchop amplifies a resistive bridge by 40 dB for a microcontroller's ADC. The bridge is chopped at 100 kHz ahead of the 10 pF input capacitors, the folded-cascode OTA demodulates at its folding nodes, and the output is chopped again ahead of the 100 fF feedback capacitors, so the gain is the MIM ratio of 100. A static 5-bit current DAC at the folding nodes cancels the OTA offset current, so the trim holds from the first clock edge after enable and the macro can be duty-cycled.
+
+All figures below are from the schematic with estimated wire loads. No layout has been extracted yet. Each figure names the run that made it.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| CLK frequency | | 100 | | kHz |
+| CLK duty | 49.5 | 50 | 50.5 | % |
+| Differential input | -4 | | 4 | mV |
+| Input common mode | | VDD/2 | | V |
+| Bridge resistance, each arm | | 500 | | Ohm |
+| Load, each output to VSS | | 5 | | pF |
+
+CLK must run while EN is high. With the choppers frozen, a 1 mV input drives the outputs to the rails within about 1 ms.
+
+## Characteristics
+
+CHARACTERISTICS_TABLE
+
+## Curves
+
+![Full-scale output from enable](plots/fullscale.png)
+
+![Start-up from enable](plots/startup.png)
+
+PLOTS_RUN
+
+## Blocks
+
+| Block | Ports | Content |
+|---|---|---|
+| chop_in | inp inn ap an q1 q1b q2 q2b vdd vss | input chopper, four LVT transmission gates |
+| caps | ap an bp bn vgp vgn outp outn | Cin (100 MIM units), Cfb (1 unit), output MIM load |
+| vgbias | vgp vgn rst pd vbp vdd vss | Rb of 12.5 MOhm per side to vgcm, reset switches, vgcm follower |
+| inpair | vgp vgn tail jp jn vdd | LVT PMOS pair, 30 uA a side, with dummies |
+| ota | tail jp jn sp sn tp tn up un ga gb gp gn outp outn cmc vbp vcp vdd vss | tail, NMOS sinks, regulated NMOS cascodes with their boosters, PMOS sources and cascodes |
+| chop_fold | jp jn sp sn tp tn up un ga gb gp gn f1 f1b f2 f2b vdd vss | folding-node chopper: bottom quad (folding nodes to NMOS cascodes), top quad (PMOS sources to PMOS cascodes), gate quad (boosters to NMOS cascode gates) |
+| chop_fb | outp outn bp bn p1 p1b p2 p2b vdd vss | feedback chopper ahead of Cfb |
+| cmfb | outp outn cmc p1 p1b p2 p2b rst pd vbn vdd vss | switched-capacitor common-mode feedback to VDD/2 |
+| trimdac | t0 t1 t2 t3 t4 jp jn pd vbp vdd vss | 5-bit sign-magnitude current DAC at the folding nodes |
+| bias | pd rdy vbp vbn vcp vcn vdd vss | self-biased beta multiplier with start-up and ready flag |
+| clkgen | ck rst q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd vss | break-before-make q and p sets, overlapping f set, reset hold |
+| ratchop_ctrl | clk en rdy ck pd rst | sequencing logic, synthesised to sky130_fd_sc_hd |
+
+Every current source of the OTA sits ahead of a chopper quad. The cascode boosters sense the folding nodes ahead of the chopper too, and the gate quad hands each booster's output to the cascode that is connected to its node. With the boosters behind the chopper, their offsets left up to 92 uV of untrimmed input offset (see the design notes).
+
+## Trim
+
+The code is chosen once in production with the inputs shorted. For each of the 31 codes the output ripple at the chopping frequency is taken from the ripple model, and the code of least ripple is set on TRIM0..TRIM4 (sign-magnitude, TRIM4 the sign). The `trim` bench runs this procedure for each mismatch sample at tt_27C_1v80, with the OTA offset current and the DAC step measured on transistors, and confirms the code with a whole-circuit run at each corner.
+
+## Known limits
+
+- The NMOS sinks keep only about 45 mV above saturation at ff_85C_1v98 in the held phase (`stability` bench, sat_margin_mv), against 155 mV at tt_27C_1v80.
+- The offset at the CLK duty limits runs in CI with two samples at tt_27C_1v80 only. The ten-sample run at every corner is on the pending list.
+- The noise figure is an estimate from .noise in a held phase, folded over the odd harmonics of the chopping frequency, because ngspice has no periodic noise analysis.
+- The phase margin is not yet shown on an extracted layout, because the core is not drawn yet.
