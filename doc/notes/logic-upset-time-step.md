@@ -4,4 +4,4 @@ In a 1.2 ms whole-circuit run at tt_27C_1v80 the output fell to zero for one clo
 
 Fix: every run uses Gear integration (`method=gear` in the sign-off configuration). The same 280 us run then keeps rst low, at 1.5 times the run time. A tighter truncation tolerance (trtol=1) also cured it, at twice the run time.
 
-The same upset came back at 272.5 us at tt_27C_1v80 after the cascode boosters were moved ahead of the folding-node chopper, with Gear alone. A 320 us start-up probe kept rst low with reltol=1e-4, trtol=1 or trtol=3 added to Gear. We kept reltol=1e-4, which tightens both the Newton and the truncation tolerance. The start-up bench then ran clean at all three corners, in 1.6 times the time of Gear alone.
+The same upset came back at 272.5 us at tt_27C_1v80 after the cascode boosters were moved ahead of the folding-node chopper, with Gear alone. A 320 us start-up probe kept rst low with reltol=1e-4, trtol=1 or trtol=3 added to Gear, and the start-up bench then ran clean at all three corners with reltol=1e-4 and with trtol=3. A whole sign-off run with reltol=1e-4 took 43 minutes on 8 cores, and one 1.2 ms run at tt_27C_1v80 took 440 s against 294 s with trtol=3, so every run now uses Gear with trtol=3. The two settings gave the same full-scale output within 0.01 mV, but the start-up time at ss_n40C_1v62 came out one chopping period shorter with trtol=3 (61.5 against 71.5 us), because the period averages there lie close to the 0.1% band.
