@@ -17,9 +17,31 @@ ratchop is a chopper-stabilized capacitively coupled instrumentation amplifier f
 
 ## Results
 
-First cut, schematic with estimated wire loads, no layout yet. Each figure comes from a `signoff sim` run of the named bench at the named corner on this machine (8 cores), on the netlists of this commit unless the run is marked otherwise. Rows still unmet, and every part not built yet, are listed in `signoff/pending`.
+First cut, schematic with estimated wire loads, no layout yet. Rows still unmet, and every part not built yet, are listed in `signoff/pending`. A datasheet with the operating conditions and curves is in `doc/datasheet.md`.
 
-RESULTS_TABLE
+| Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|---|
+| function_typical: output, 4 mV 1 kHz from enable | 377.6 to 423.7 mV | 388.7 mV | | |
+| function: the same at every corner | 377.6 to 423.7 mV | 388.7 mV | 383.5 mV | 390.4 mV |
+| gain at 1 kHz, 2 mV | 39.5 to 40.5 dB | 39.75 dB | 39.64 dB | 39.79 dB |
+| noise, 10 Hz to 1 kHz (estimate from .noise) | at most 40 nV/rtHz | 23.5 | 22.4 | 26.3 |
+| offset, untrimmed, 10 samples | at most 50 uV | 0.2 to 2.2 uV | 0.2 to 2.4 uV | 0.4 to 3.2 uV |
+| ripple_pretrim, 10 samples (stretch, no limit) | | 17 to 125 mV | 23 to 106 mV | 21 to 149 mV |
+| ripple after trim, 10 samples | at most 50 mV | 1.8 to 11.9 mV | 5.6 to 29.0 mV | 2.5 to 26.0 mV |
+| startup, enable to 0.1% | at most 100 us | 57.5 to 61.5 us | 57.5 to 61.5 us | 47.5 to 51.5 us |
+| supply current | at most 200 uA | 89.1 uA | | |
+| powerdown current | at most 1 uA | | | 0.163 uA |
+| phase_margin, held phase | at least 55 deg | 73.9 deg | 76.4 deg | 70.1 deg |
+| bias_startup, EN step and supply ramp | at most 10 us | 4.5 us | 5.5 us | 4.0 us |
+| startup_ripple, 100 us after enable (own row) | at most 50 mV | 11.3 mV | 15.3 mV | 11.1 mV |
+| clk_dead_q, clk_dead_p (own rows) | 10 to 30 ns | 16.1, 16.1 ns | 22.9, 23.0 ns | 12.9, 12.9 ns |
+| clk_overlap_f, clk_overlap_f_max (own rows) | 1 to 3 ns | 1.65 ns | 2.27 to 2.28 ns | 1.33 to 1.34 ns |
+| clk_reset, CHin gate droop in reset (own row) | at most 0.18 V | 57 uV | 57 uV | 66 uV |
+| offset_duty, CLK duty 49.5% and 50.5%, 2 samples (own row) | at most 50 uV | 4.7 to 11.0 uV | | |
+| offset_hot, 3 samples (own row) | at most 50 uV | | | 0.8 to 1.5 uV |
+| model, cmrr, logic_bench, logic_reset, flow rows | | not built, see `signoff/pending` | | |
+
+All figures are from the schematic, in the run `signoff run signoff/ratchop.toml` of this commit on this machine (SIGNOFF OPEN, 16.5 minutes on 8 cores). Both planted faults were caught in that run: `clkgen_no_reset_hold` by clk_reset and `ota_boost_behind_chopper` by offset_hot.
 
 ## Use
 
@@ -68,11 +90,17 @@ Runs too long or too rare for CI are configured in `records/ratchop_records.toml
 
 | Run | Corner | Result |
 |---|---|---|
-| `signoff sim records/ratchop_records.toml ramp` (whole circuit, supply ramp 0 to 1.62 V in 100 us, EN tied high, clock from 112.5 us, 4 mV DC input) | ss_n40C_1v62 | rst still high at the end of the ramp, rdy at 50 us, rst released at 122.5 us on the first rising CLK edge after capture, output 383.6 mV (average over 400 to 450 us), 10 us averages within 0.2% of final from 160 us on |
+| `signoff sim records/ratchop_records.toml ramp` (whole circuit, supply ramp 0 to 1.62 V in 100 us, EN tied high, clock from 112.5 us, 4 mV DC input), schematic, netlists of this commit | ss_n40C_1v62 | rst still high at the end of the ramp, rdy at 50 us, rst released at 122.5 us on the first rising CLK edge after capture, output 383.6 mV (average over 400 to 450 us), chopping-period averages within 0.1% of final from the period ending at 172.5 us |
 
 ## Run time
 
-RUN_TIME
+Measured on this machine (8 cores), with every run using Gear integration and trtol=3:
+
+| Run | Wall time |
+|---|---|
+| one whole-circuit run of 1.2 ms (`signoff sim signoff/ratchop.toml fullscale --corner tt_27C_1v80`, one thread) | 2 min 52 s |
+| `signoff run signoff/ratchop.toml`, all benches, corners, samples and faults | 16 min 30 s |
+| `.ci/run` on a clean clone with an empty HOME | CI_TIME |
 
 ## Repository
 

@@ -21,7 +21,23 @@ CLK must run while EN is high. With the choppers frozen, a 1 mV input drives the
 
 ## Characteristics
 
-CHARACTERISTICS_TABLE
+Schematic figures from `signoff run signoff/ratchop.toml` on this machine, at the three corners of the specification. Mismatch rows give the range over the fixed-seed samples.
+
+| Parameter | Conditions | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | Limit |
+|---|---|---|---|---|---|
+| Output amplitude | 4 mV, 1 kHz, from enable | 388.7 mV | 383.5 mV | 390.4 mV | 377.6 to 423.7 mV |
+| Gain | 2 mV, 1 kHz | 39.75 dB | 39.64 dB | 39.79 dB | 39.5 to 40.5 dB |
+| Input noise | 10 Hz to 1 kHz, estimate from .noise | 23.5 nV/rtHz | 22.4 nV/rtHz | 26.3 nV/rtHz | 40 nV/rtHz max |
+| Offset, untrimmed | 10 samples | 0.2 to 2.2 uV | 0.2 to 2.4 uV | 0.4 to 3.2 uV | 50 uV max |
+| Offset, untrimmed | CLK duty 49.5% and 50.5%, 2 samples | 4.7 to 11.0 uV | | | 50 uV max |
+| Output ripple before trim | 10 samples, peak-to-peak differential | 17 to 125 mV | 23 to 106 mV | 21 to 149 mV | |
+| Output ripple after trim | 10 samples, code chosen at tt_27C_1v80 | 1.8 to 11.9 mV | 5.6 to 29.0 mV | 2.5 to 26.0 mV | 50 mV max |
+| Start-up | enable to 0.1% of final, ±4 mV DC | 57.5 to 61.5 us | 57.5 to 61.5 us | 47.5 to 51.5 us | 100 us max |
+| Ripple 100 us after enable | 4 mV DC | 11.3 mV | 15.3 mV | 11.1 mV | |
+| Supply current | enabled | 89.1 uA | | | 200 uA max |
+| Power-down current | EN low, clock running | | | 0.163 uA | 1 uA max |
+| Phase margin | held phase, worst of differential and common mode | 73.9 deg | 76.4 deg | 70.1 deg | 55 deg min |
+| Bias start-up | EN step and supply ramp | 4.5 us | 5.5 us | 4.0 us | 10 us max |
 
 ## Curves
 
@@ -29,7 +45,7 @@ CHARACTERISTICS_TABLE
 
 ![Start-up from enable](plots/startup.png)
 
-PLOTS_RUN
+Both curves are from the tt_27C_1v80 runs of the `fullscale` and `startup` benches in the same sign-off run, drawn by `scripts/plots.py`.
 
 ## Blocks
 
