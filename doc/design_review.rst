@@ -75,7 +75,7 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
    * - D1
      - The untrimmed offset depends on the CLK duty D. An OTA offset Vos ahead of CHf leaves (2D-1)·Vos at the output, so a 45% duty with a 3-sigma offset of 0.96 mV gives about 117 uV at the input.
      - Serious
-     - The datasheet requires a CLK duty of 50 ±0.5% at the pin, and the offset budget carries the 12 uV that this allows. The offset bench takes the duty as a parameter. Two mismatch samples at tt_27C_1v80 gave 52 to 138 uV at 45% and 55% duty, against 7 to 39 uV at 50%, which confirms the case.
+     - The datasheet requires a CLK duty of 50 ±0.5% at the pin, and the offset budget carries the 12 uV that this allows. The offset bench takes the duty as a parameter. Two mismatch samples at tt_27C_1v80 gave 52 to 138 uV at 45% and 55% duty, against 7 to 39 uV at 50%, which confirms the case (first-cut OTA, with its boosters still behind the folding-node chopper). With the present OTA the same samples give 4.7 to 11.0 uV at 49.5% and 50.5%.
      - Own row offset_duty (offset bench at 49.5% and 50.5%, two samples at typical). The ten-sample run at every corner is on the pending list.
    * - D2
      - The sequencing table let ck run during reset with rdy low, while the text cleared the synchroniser. A CMFB that relied on p1/p2 toggling under rst would start with the wrong charge.
