@@ -100,7 +100,7 @@ Measured on this machine (8 cores), with every run using Gear integration and tr
 |---|---|
 | one whole-circuit run of 1.2 ms (`signoff sim signoff/ratchop.toml fullscale --corner tt_27C_1v80`, one thread) | 2 min 52 s |
 | `signoff run signoff/ratchop.toml`, all benches, corners, samples and faults | 16 min 30 s |
-| `.ci/run` on a clean clone with an empty HOME | CI_TIME |
+| `.ci/run` on a clean clone with an empty HOME | 16 min 22 s |
 
 ## Repository
 
