@@ -37,25 +37,9 @@ FLOOR_PSD = 1e-40  # V^2/Hz, stands in for an empty group
 def read_values(path, names):
     """The "name = value" lines that ngspice's print wrote, for the names asked."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
+        return measure.printed_values(Path(path).read_text(), names)
+    except (OSError, ValueError) as error:
         raise ValueError(f"{path}: {error}") from error
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                found[match[1].lower()] = float(match[2])
-            except ValueError as error:
-                raise ValueError(f"{path}: {line.strip()}") from error
-    values = {}
-    for name in names:
-        if name.lower() not in found:
-            raise ValueError(f"{path}: no value for {name}")
-        if not math.isfinite(found[name.lower()]):
-            raise ValueError(f"{path}: {name} is not a number")
-        values[name] = found[name.lower()]
-    return values
 
 
 def read_columns(path):

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 
@@ -50,6 +51,27 @@ def read_table(path, names):
             raise ValueError(f"{path}: no column {name}")
         table[name] = data[:, header.index(name.lower())]
     return table
+
+
+def printed_values(text, names):
+    """Values that ngspice printed as "name = number ..." (print, meas); the last print of a name counts."""
+    wanted = {name.lower(): name for name in names}
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([^\s=]+)\s*=\s*(\S*)", line)
+        if match and match[1].lower() in wanted:
+            found[match[1].lower()] = match[2]
+    values = {}
+    for key, name in wanted.items():
+        if key not in found:
+            raise ValueError(f"{name} was not printed")
+        try:
+            values[name] = float(found[key])
+        except ValueError:
+            raise ValueError(f"{name} = {found[key]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise ValueError(f"{name} = {found[key]}")
+    return values
 
 
 # WINDOWS

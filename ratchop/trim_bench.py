@@ -86,26 +86,6 @@ def compose(deck, header, netlist, params=""):
 
 # RUNS
 
-def parse_figures(text, names):
-    """Values printed as 'name = number'; the last print of a name counts."""
-    found = {}
-    for line in text.split("\n"):
-        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
-        if match and match.group(1).lower() in names:
-            found[match.group(1).lower()] = match.group(2)
-    values = {}
-    for name in names:
-        if name not in found:
-            raise ValueError(f"{name} was not printed")
-        try:
-            values[name] = float(found[name])
-        except ValueError:
-            raise ValueError(f"{name} = {found[name]} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise ValueError(f"{name} = {found[name]}")
-    return values
-
-
 def simulate(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -157,7 +137,7 @@ def main():
 
     # OFFSET AND STEP AT THE TRIM CONDITION
     text = compose(ROOT / "bench/trim_block.sp", trim_header(seed, has_mismatch(header)), netlist)
-    block = parse_figures(simulate(folder, "block", text), BLOCK_FIGURES)
+    block = measure.printed_values(simulate(folder, "block", text), BLOCK_FIGURES)
     offset, step = block_currents(block)
 
     # CODE ON THE RIPPLE MODEL
@@ -167,7 +147,7 @@ def main():
     bits = trim.code_to_bits(code)
     params = ".param " + " ".join(f"code{index}={bit}" for index, bit in enumerate(bits))
     text = compose(ROOT / "bench/trim_confirm.sp", header, netlist, params)
-    confirm = parse_figures(simulate(folder, "confirm", text), ["supply", "source_dvt_uv"])
+    confirm = measure.printed_values(simulate(folder, "confirm", text), ["supply", "source_dvt_uv"])
     # The threshold difference of the two PMOS sources has no corner part, so
     # it must repeat exactly when both runs draw the same mismatch.
     if abs(confirm["source_dvt_uv"] - block["source_dvt_uv"]) > 1e-3:

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ratchop.measure import (chopped_noise, fourier_amplitude, period_averages, read_table, ripple_pp,
+from ratchop.measure import (chopped_noise, fourier_amplitude, period_averages, printed_values, read_table, ripple_pp,
                              settling_time, worst)
 
 CASES = Path(__file__).parent / "cases"
@@ -57,6 +57,11 @@ def test_read_repeated_time_stamp(tmp_path):
 def test_read_missing_file(tmp_path):
     with pytest.raises(ValueError):
         read_table(tmp_path / "none.txt", ["v(a)"])
+
+
+def test_printed_values_names_with_parentheses():
+    text = "v(q1) = 1.800000e+00\nv(q2) = 0.000000e+00\nfixture_na = 3.5e-01\n"
+    assert printed_values(text, ["v(q1)", "V(Q2)", "fixture_na"]) == {"v(q1)": 1.8, "V(Q2)": 0.0, "fixture_na": 0.35}
 
 
 # FOURIER_AMPLITUDE

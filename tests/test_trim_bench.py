@@ -1,7 +1,8 @@
 import pytest
 
 from ratchop import trim, trim_bench
-from ratchop.trim_bench import block_currents, compose, has_mismatch, kit_section, parse_figures, window
+from ratchop.measure import printed_values as parse_figures
+from ratchop.trim_bench import block_currents, compose, has_mismatch, kit_section, window
 
 BLOCK_LOG = """\
 No. of Data Rows : 4
