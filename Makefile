@@ -1,6 +1,6 @@
 # ratchop: build the logic netlist, run the whole circuit at typical, run the tests.
 #   make        build, then the whole circuit at tt_27C_1v80: gain and output amplitude
-#   make test   the test command: build, unit tests, block benches
+#   make test   the test command: build, then the unit tests
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ratchop.toml

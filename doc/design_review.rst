@@ -20,7 +20,7 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
    * - R2
      - With the clock held, the outputs and the CMFB node have no DC path, so the .ac and .noise decks start from an operating point at a rail.
      - Serious
-     - The held-phase decks settle the circuit with the clock running, then pin the outputs and cmc through 1 MH inductors at their settled voltages and hold one phase.
+     - The held-phase decks settle the circuit with the clock running, then pin the outputs and cmc through inductors at their settled voltages (1 uH in the transient, 1 TH in the held runs) and hold one phase.
      - ``stability`` and ``noise`` benches (rows phase_margin and noise).
    * - R3
      - The gain budget left out the finite loop gain and the switching loads of Cfb and the CMFB.

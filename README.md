@@ -77,8 +77,8 @@ While rst is high, all four input-chopper gates are on, the virtual grounds sit 
 
 Two requirements on the user follow from the design:
 
-- CLK must run while EN is high. With the choppers frozen, an input of 1 mV integrates to the rails within about 1 ms.
-- The CLK duty must be 50 ±0.5%. An OTA offset ahead of the folding-node chopper leaves (2D-1) of itself at the output, so at the worst untrimmed sample each 1% of duty error costs about 24 uV at the input.
+- CLK must run while EN is high. With the choppers frozen, an input of 1 mV integrates to the rails within about 1 ms (an estimate from the design review's hand analysis, not simulated).
+- The CLK duty must be 50 ±0.5%. An OTA offset ahead of the folding-node chopper leaves (2D-1) of itself at the output. For the budget's 3-sigma OTA offset of 0.96 mV, each 1% of duty error costs about 23 uV at the input (hand analysis). On the schematic, the row offset_duty gives 4.7 to 11.0 uV at 49.5% and 50.5% duty for two samples at tt_27C_1v80 (sign-off run of the results table).
 
 ## Trim
 

@@ -17,7 +17,7 @@ All figures below are from the schematic with estimated wire loads. No layout ha
 | Bridge resistance, each arm | | 500 | | Ohm |
 | Load, each output to VSS | | 5 | | pF |
 
-CLK must run while EN is high. With the choppers frozen, a 1 mV input drives the outputs to the rails within about 1 ms.
+CLK must run while EN is high. With the choppers frozen, a 1 mV input drives the outputs to the rails within about 1 ms (hand analysis, not simulated).
 
 ## Characteristics
 
@@ -64,7 +64,7 @@ Both curves are from the tt_27C_1v80 runs of the `fullscale` and `startup` bench
 | clkgen | ck rst q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd vss | break-before-make q and p sets, overlapping f set, reset hold |
 | ratchop_ctrl | clk en rdy ck pd rst | sequencing logic, synthesised to sky130_fd_sc_hd |
 
-Every current source of the OTA sits ahead of a chopper quad. The cascode boosters sense the folding nodes ahead of the chopper too, and the gate quad hands each booster's output to the cascode that is connected to its node. With the boosters behind the chopper, their offsets left up to 92 uV of untrimmed input offset (see the design notes).
+Every current source of the OTA sits ahead of a chopper quad. The cascode boosters sense the folding nodes ahead of the chopper too, and the gate quad hands each booster's output to the cascode that is connected to its node. With the boosters behind the chopper, their offsets left up to 92 uV of untrimmed input offset (offset row of an earlier sign-off run, schematic, 10 samples at ff_85C_1v98; see the design notes).
 
 ## Trim
 
@@ -72,7 +72,7 @@ The code is chosen once in production with the inputs shorted. For each of the 3
 
 ## Known limits
 
-- The NMOS sinks keep only about 45 mV above saturation at ff_85C_1v98 in the held phase (`stability` bench, sat_margin_mv), against 155 mV at tt_27C_1v80.
+- The NMOS sinks keep only about 45 mV above saturation at ff_85C_1v98 in the held phase, against 155 mV at tt_27C_1v80 (`stability` bench, sat_margin_mv, schematic, in the sign-off run above).
 - The offset at the CLK duty limits runs in CI with two samples at tt_27C_1v80 only. The ten-sample run at every corner is on the pending list.
 - The noise figure is an estimate from .noise in a held phase, folded over the odd harmonics of the chopping frequency, because ngspice has no periodic noise analysis.
 - The phase margin is not yet shown on an extracted layout, because the core is not drawn yet.

@@ -15,3 +15,5 @@ Tried, with the output at tt for 4 mV DC:
 | and minimum CHfb switches | 389.3 mV |
 
 Fix: each NMOS cascode gate is driven by a common-source LVT booster that senses the cascode's source, and the pair runs at 30 uA. The longer sinks were not kept, since their gate area would load the common-mode loop, and the smaller CHfb switches gained too little to matter. The rest of the gap is the Cfb switching load, the CMFB refresh load and the estimated 0.5 fF across each Cfb.
+
+All outputs above are from the schematic: the first from the `fullscale` bench, the table from the scratch deck at tt_27C_1v80.
