@@ -4,4 +4,4 @@ The start-up bench's four cases all settled near zero output with 4 mV DC at the
 
 Fix: the bench fixture puts the DC part into the sine's offset, `sin({vdc/2} {vin/2} {fin} 0)`.
 
-Seen in the `startup` bench at tt_27C_1v80, schematic.
+Seen in the `startup` bench, schematic.

@@ -6,4 +6,4 @@ Fix: the held runs use 1 TH. The inductance is only raised after the settling tr
 
 Later, with the boosters moved ahead of the folding-node chopper, the 1 H transient also stopped with "timestep too small" at node fixn at the first clock edge at ss_n40C_1v62. The transient now runs with 1 uH, which keeps the node between the inductor and the open resistor at the output voltage; stability and noise then ran at all three corners (`signoff sim ... stability noise`, schematic).
 
-The resonance and the phase figure are from the `stability` bench, schematic.
+The resonance and the phase figure are from held-phase stability runs, schematic.

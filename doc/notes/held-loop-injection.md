@@ -4,4 +4,4 @@ Differential voltage injection at the feedback plates alone read the loop gain 0
 
 Fix: the plates keep their voltage source and gain a current injection at the same break, and the two results are combined by Middlebrook's method.
 
-The 0.9 dB is from the `stability` bench at ss_n40C_1v62, schematic.
+The 0.9 dB is from held-phase stability runs at ss_n40C_1v62, schematic.

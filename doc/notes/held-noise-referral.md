@@ -4,4 +4,4 @@ Two referral errors appeared in the chopped noise estimate. Held-phase baseband 
 
 Fix: the noise bench injects a test current at the folding nodes, devices behind the folding-node chopper are referred as folding-node currents through the input transconductance taken at 100 kHz, and devices ahead of it are referred at each frequency before folding.
 
-Both figures are from the `noise` bench, schematic.
+Both figures are from held-phase noise runs, schematic.
