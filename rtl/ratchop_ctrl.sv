@@ -30,8 +30,11 @@ module ratchop_ctrl (
   // CLOCK GATE
   // The latch is transparent while clk is low, so ck starts and stops only
   // with whole pulses; its first rising edge is the edge that releases rst.
+  // It clears with the flip-flops, because a clock stopped high after EN falls
+  // would otherwise hold ck high in power-down.
   always_latch
-    if (!clk) gate_open = captured;
+    if (!go)       gate_open = 1'b0;
+    else if (!clk) gate_open = captured;
 
   assign ck = clk & gate_open;
 
