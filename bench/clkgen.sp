@@ -12,19 +12,34 @@ rrst rst_src rst 100
 
 xdut ck rst q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd 0 clkgen
 
-* SWITCH GATE LOADS
-cq1 q1 0 60f
-cq1b q1b 0 60f
-cq2 q2 0 60f
-cq2b q2b 0 60f
-cp1 p1 0 80f
-cp1b p1b 0 80f
-cp2 p2 0 80f
-cp2b p2b 0 80f
-cf1 f1 0 150f
-cf1b f1b 0 150f
-cf2 f2 0 150f
-cf2b f2b 0 150f
+* SWITCH LOADS
+* The phases drive the core itself, its switches held at their working voltages,
+* through an estimated 20 fF of routing each.
+.include ../netlist/core.sp
+vmid mid 0 {vdd/2}
+vvg vg 0 0.3
+vtail tail 0 1.0
+vfold fold 0 0.34
+vtop top 0 {vdd-0.3}
+vgate gate 0 1.0
+cap ap 0 10p
+can an 0 10p
+cbp bp 0 0.1p
+cbn bn 0 0.1p
+xcore mid mid ap an vg vg tail fold fold fold fold top top top top gate gate gate gate mid mid bp bn
++ q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd 0 core
+cwq1 q1 0 20f
+cwq1b q1b 0 20f
+cwq2 q2 0 20f
+cwq2b q2b 0 20f
+cwp1 p1 0 20f
+cwp1b p1b 0 20f
+cwp2 p2 0 20f
+cwp2b p2b 0 20f
+cwf1 f1 0 20f
+cwf1b f1b 0 20f
+cwf2 f2 0 20f
+cwf2b f2b 0 20f
 
 .control
 * Tight truncation control keeps the sub-ns crossing times within 10 ps of a 50 ps fixed step.

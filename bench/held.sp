@@ -24,13 +24,11 @@ vpd pd 0 0
 * AMPLIFIER
 xbias pd rdy vbp vbn vcp vcn vdd 0 bias
 xclkgen ck rst q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd 0 clkgen
-xchop_in inp inn ap an q1 q1b q2 q2b vdd 0 chop_in
+xcore inp inn ap an vgp vgn tail jp jn sp sn tp tn up un ga gb gp gn outp outn bpx bnx
++ q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd 0 core
 xcaps ap an bp bn vgp vgn outp outn caps
 xvgbias vgp vgn rst pd vbp vdd 0 vgbias
-xchop_fb outp outn bpx bnx p1 p1b p2 p2b vdd 0 chop_fb
-xinpair vgp vgn tail jp jn vdd inpair
 xota tail jp jn sp sn tp tn up un ga gb gp gn outp outn cmc vbp vcp vdd 0 ota
-xchop_fold jp jn sp sn tp tn up un ga gb gp gn f1 f1b f2 f2b vdd 0 chop_fold
 xtrimdac 0 0 0 0 0 jp jn pd vbp vdd 0 trimdac
 xcmfb senp senn cmc p1 p1b p2 p2b rst pd vbn vdd 0 cmfb
 cloadp outp 0 5p

@@ -42,13 +42,18 @@ foreach phase 1 2
   let fixn = abs(i(vfixn))
   let fixture_na = 1e9*(fixp+fixn+abs(fixp-fixn))/2
   let sat_margin_mv = 1e3
-  foreach device xota.xtail.msky130_fd_pr__pfet_01v8 xota.xsrcp.msky130_fd_pr__pfet_01v8 xota.xsrcn.msky130_fd_pr__pfet_01v8 xota.xcaspp.msky130_fd_pr__pfet_01v8 xota.xcaspn.msky130_fd_pr__pfet_01v8 xota.xsinkp.msky130_fd_pr__nfet_01v8 xota.xsinkn.msky130_fd_pr__nfet_01v8 xota.xcasnp.msky130_fd_pr__nfet_01v8 xota.xcasnn.msky130_fd_pr__nfet_01v8 xota.xboostp.msky130_fd_pr__nfet_01v8_lvt xota.xboostn.msky130_fd_pr__nfet_01v8_lvt xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt xinpair.xm2.msky130_fd_pr__pfet_01v8_lvt
+  foreach device xota.xtail.msky130_fd_pr__pfet_01v8 xota.xsrcp.msky130_fd_pr__pfet_01v8 xota.xsrcn.msky130_fd_pr__pfet_01v8 xota.xcaspp.msky130_fd_pr__pfet_01v8 xota.xcaspn.msky130_fd_pr__pfet_01v8 xota.xsinkp.msky130_fd_pr__nfet_01v8 xota.xsinkn.msky130_fd_pr__nfet_01v8 xota.xcasnp.msky130_fd_pr__nfet_01v8 xota.xcasnn.msky130_fd_pr__nfet_01v8 xota.xboostp.msky130_fd_pr__nfet_01v8_lvt xota.xboostn.msky130_fd_pr__nfet_01v8_lvt
     let margin = 1e3*(abs(@m.{$device}[vds]) - abs(@m.{$device}[vdsat]))
     if margin lt sat_margin_mv
       let sat_margin_mv = margin
     end
   end
-  print cm_shift_mv fixture_na sat_margin_mv v(q1) v(q2) v(p1) v(p2) v(f1) v(f2) > op{$phase}.txt
+  * The core may be extracted, flat and renumbered, so the pair is read from its nodes.
+  let pair_vsd_mv = 1e3*(v(tail)-v(jp))
+  if v(tail)-v(jn) lt v(tail)-v(jp)
+    let pair_vsd_mv = 1e3*(v(tail)-v(jn))
+  end
+  print cm_shift_mv fixture_na sat_margin_mv pair_vsd_mv v(q1) v(q2) v(p1) v(p2) v(f1) v(f2) > op{$phase}.txt
 
   * folding-node transimpedance
   ac dec 10 10 1meg

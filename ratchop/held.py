@@ -19,12 +19,20 @@ HARMONICS = 9
 MAX_CM_SHIFT_MV = 10.0
 MAX_FIXTURE_NA = 400.0  # 5 % of the 8 uA output branch
 MIN_SAT_MARGIN_MV = 0.0
+PAIR_SATURATION_MV = 150.0  # about 5 UT at 85 C, the pair being near weak inversion
 
 # NOISE GROUPS
 # Ahead of the folding-node chopper the noise is folded from the odd harmonics
 # of the chopping frequency. Behind it, it stays at baseband.
-FRONT_BLOCKS = {"xchop_in", "xvgbias", "xinpair", "xtrimdac", "xchop_fb", "xcaps"}
-BACK_BLOCKS = {"xchop_fold", "xcmfb", "xbias", "xclkgen"}
+FRONT_BLOCKS = {"xvgbias", "xtrimdac", "xcaps"}
+BACK_BLOCKS = {"xcmfb", "xbias", "xclkgen"}
+
+# The core may be extracted, flat and renumbered, so its devices are grouped by
+# the nets that their channels touch. Those of the folding-node chopper sit on
+# the cascode sources and the booster lines.
+CORE = "xcore"
+CORE_CELL = "core"
+BACK_NETS = {"sp", "sn", "tp", "tn", "up", "un", "ga", "gb", "gp", "gn"}
 FRONT_OTA = {"xtail", "xsinkp", "xsinkn", "xsrcp", "xsrcn"}
 BACK_OTA = {"xcasnp", "xcasnn", "xcaspp", "xcaspn", "xboostp", "xboostn", "xloadpa", "xloadpb", "xloadna",
             "xloadnb"}
@@ -62,12 +70,13 @@ def check_held_op(folder):
     fixture, margin = 0.0, math.inf
     for phase in PHASES:
         path = Path(folder) / f"op{phase}.txt"
-        values = read_values(path, ["cm_shift_mv", "fixture_na", "sat_margin_mv",
+        values = read_values(path, ["cm_shift_mv", "fixture_na", "sat_margin_mv", "pair_vsd_mv",
                                     "v(q1)", "v(q2)", "v(p1)", "v(p2)", "v(f1)", "v(f2)"])
         if values["cm_shift_mv"] > MAX_CM_SHIFT_MV:
             raise ValueError(f"{path}: output common mode {values['cm_shift_mv']:.3g} mV off its settled value")
         if values["fixture_na"] > MAX_FIXTURE_NA:
             raise ValueError(f"{path}: a fixture carries {values['fixture_na']:.3g} nA")
+        values["sat_margin_mv"] = min(values["sat_margin_mv"], values["pair_vsd_mv"] - PAIR_SATURATION_MV)
         if values["sat_margin_mv"] <= MIN_SAT_MARGIN_MV:
             raise ValueError(f"{path}: an OTA device is out of saturation ({values['sat_margin_mv']:.3g} mV)")
 
@@ -141,12 +150,70 @@ def device_totals(columns):
     return totals
 
 
-def group(device):
-    """front, back or bench, from the instance path (m.xota.xtail.m...)."""
+def read_subcircuits(path):
+    """Ports and instance lines of every subcircuit in a SPICE file."""
+    try:
+        return read_subcircuits_text(Path(path).read_text())
+    except OSError as error:
+        raise ValueError(f"{path}: {error}") from error
+
+
+def read_subcircuits_text(text):
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            current = cells[words[1]] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            current[1].append([word for word in words if "=" not in word])
+    return cells
+
+
+def channel_nets(cells, top=CORE_CELL):
+    """Drain and source nets of every device below top, by instance path, named at top's ports."""
+    if top not in cells:
+        raise ValueError(f"no subcircuit {top}")
+    devices = {}
+
+    def walk(cell, prefix, nets):
+        ports, instances = cells[cell]
+        for words in instances:
+            name, *terminals, model = words
+            mapped = [nets.get(net, prefix + net) for net in terminals]
+            if model in cells:
+                if len(cells[model][0]) != len(mapped):
+                    raise ValueError(f"{prefix}{name}: {len(mapped)} nets for the {len(cells[model][0])} ports of {model}")
+                walk(model, f"{prefix}{name}.", dict(zip(cells[model][0], mapped)))
+            elif len(mapped) == 4:
+                devices[prefix + name] = {mapped[0], mapped[2]}
+
+    walk(top, "", {port: port for port in cells[top][0]})
+    if not devices:
+        raise ValueError(f"no devices in {top}")
+    return devices
+
+
+def group(device, core=None):
+    """front, back or bench, from the instance path (m.xota.xtail.m...), or the nets for the core."""
     parts = device.split(".")
     if len(parts) < 3:
         return "bench"
     block, instance = parts[1], parts[2]
+    if block == CORE:
+        path = ".".join(parts[2:-1])
+        if core is None or path not in core:
+            raise ValueError(f"no channel nets for {device}")
+        return "back" if core[path] & BACK_NETS else "front"
     if block == "xota":
         if instance in FRONT_OTA:
             return "front"
@@ -182,9 +249,10 @@ def held_phase_noise(folder, phase):
     squares = {name: value**2 for name, value in totals.items()}
     if not np.allclose(sum(squares.values()), columns["onoise_spectrum"]**2, rtol=1e-3, atol=0):
         raise ValueError(f"noise{phase}.txt: the devices do not add up to the output noise")
+    core = channel_nets(read_subcircuits(Path(folder) / "cells.spice"))
     groups = {"front": 0.0, "back": 0.0, "bench": 0.0}
     for name, square in squares.items():
-        kind = group(name)
+        kind = group(name, core)
         groups[kind] = groups[kind] + square
     rb = sum((square for name, square in squares.items() if name.startswith(RB_DEVICES)), np.zeros_like(frequency))
 

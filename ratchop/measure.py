@@ -182,9 +182,12 @@ def chopped_noise(frequency, front_psd, back_psd, chopping_frequency, band=(10.0
         raise ValueError(f"grid {frequency[0]} to {frequency[-1]} Hz misses the band or the harmonics")
 
     # front devices folded from the odd harmonics
+    # The weights of all odd harmonics add up to 1. What lies above the last
+    # one is taken at its density, where the front noise is white.
     orders = np.arange(1, harmonics + 1, 2)
     weights = 8 / (math.pi**2 * orders**2)
-    folded = np.sum(weights * _loglog(frequency, front_psd, orders * chopping_frequency))
+    densities = _loglog(frequency, front_psd, orders * chopping_frequency)
+    folded = np.sum(weights * densities) + (1 - weights.sum()) * densities[-1]
 
     # cascodes averaged over the band
     grid = np.geomspace(low, high, 2001)

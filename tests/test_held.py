@@ -13,9 +13,36 @@ LOOP_GRID = np.geomspace(1.0, 1e8, 161)
 NOISE_GRID = np.geomspace(10.0, 1e6, 51)
 WEIGHTS = [8 / (math.pi**2 * k**2) for k in (1, 3, 5, 7, 9)]
 
-PAIR = "m.xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt"
+PAIR = "m.xcore.xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt"
 CASCODE = "m.xota.xcasnp.msky130_fd_pr__nfet_01v8"
+SWITCH = "m.xcore.xchop_fold.xb1n.msky130_fd_pr__nfet_01v8"
 RB = "r.xvgbias.xrbp1.rbody"
+
+# The core as the run's cells.spice gives it: by hierarchy from the schematic,
+# flat and renumbered once extracted.
+CORE_PORTS = ("inp inn ap an vgp vgn tail jp jn sp sn tp tn up un ga gb gp gn outp outn bp bn "
+              "q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd vss")
+SCHEMATIC_CORE = f"""\
+.subckt inpair vgp vgn tail jp jn vdd
+xm1 jp vgp tail tail sky130_fd_pr__pfet_01v8_lvt w=480 l=1.5 nf=24
+xm2 jn vgn tail tail sky130_fd_pr__pfet_01v8_lvt w=480 l=1.5 nf=24
+.ends
+.subckt chop_fold jp jn sp sn tp tn up un ga gb gp gn f1 f1b f2 f2b vdd vss
+xb1n jp f1 sp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ bottom quad
++ ad=1.16
+.ends
+.subckt core {CORE_PORTS}
+xinpair vgp vgn tail jp jn vdd inpair
+xchop_fold jp jn sp sn tp tn up un ga gb gp gn f1 f1b f2 f2b vdd vss chop_fold
+.ends
+"""
+EXTRACTED_CORE = f"""\
+.subckt core {CORE_PORTS}
+X0 jp vgp tail tail sky130_fd_pr__pfet_01v8_lvt ad=1 as=1 pd=1 ps=1 w=20 l=1.5
+X1 sp f1 jp vss sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=1 ps=1 w=4 l=0.15
+C0 vgp bp 0.2f
+.ends
+"""
 
 
 def write_table(path, columns):
@@ -24,9 +51,10 @@ def write_table(path, columns):
     path.write_text(" " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
 
 
-def write_op(folder, phase, cm_shift=0.01, fixture=0.3, margin=140.0):
+def write_op(folder, phase, cm_shift=0.01, fixture=0.3, margin=140.0, pair_vsd=600.0):
     high, low = (1.8, 0.0) if phase == 1 else (0.0, 1.8)
-    lines = [f"cm_shift_mv = {cm_shift}", f"fixture_na = {fixture}", f"sat_margin_mv = {margin}"]
+    lines = [f"cm_shift_mv = {cm_shift}", f"fixture_na = {fixture}", f"sat_margin_mv = {margin}",
+             f"pair_vsd_mv = {pair_vsd}"]
     lines += [f"v({name}1) = {high}" for name in "qpf"] + [f"v({name}2) = {low}" for name in "qpf"]
     (folder / f"op{phase}.txt").write_text("\n".join(lines) + "\n")
 
@@ -95,8 +123,14 @@ def test_stability_loop_gain(tmp_path):
     assert figures["sat_margin_mv"] == 140.0
 
 
+def test_stability_pair_margin(tmp_path):
+    folder = stability_folder(tmp_path, {"dm1": 1e7, "cm1": 1e7, "dm2": 1e7, "cm2": 1e7})
+    write_op(folder, 1, pair_vsd=200.0)
+    assert held.stability(folder)["sat_margin_mv"] == pytest.approx(50.0)
+
+
 @pytest.mark.parametrize("change", [
-    {"cm_shift": 12.0}, {"fixture": 500.0}, {"margin": -3.0},
+    {"cm_shift": 12.0}, {"fixture": 500.0}, {"margin": -3.0}, {"pair_vsd": 120.0},
 ])
 def test_stability_bad_operating_point(tmp_path, change):
     folder = stability_folder(tmp_path, {"dm1": 1e7, "cm1": 1e7, "dm2": 1e7, "cm2": 1e7})
@@ -131,7 +165,8 @@ def test_stability_garbled(tmp_path, garble):
 
 # NOISE
 
-def noise_folder(folder, front_nv=20.0, back_nv=10.0, rb_nv=5.0, transconductance=300e-6):
+def noise_folder(folder, front_nv=20.0, back_nv=10.0, rb_nv=5.0, transconductance=300e-6, core=SCHEMATIC_CORE,
+                 pair=PAIR, switch=SWITCH):
     """Held spectra whose chopped figure is known.
 
     The input gain carries the Rb high-pass of a held phase, the folding-node
@@ -141,9 +176,11 @@ def noise_folder(folder, front_nv=20.0, back_nv=10.0, rb_nv=5.0, transconductanc
     omega_tau = NOISE_GRID / 1.3e3
     input_gain = 100 * omega_tau / np.sqrt(1 + omega_tau**2)
     fold_gain = np.full(NOISE_GRID.size, 100 / transconductance)
+    (folder / "cells.spice").write_text(core)
     devices = {
-        PAIR: front_nv * 1e-9 * input_gain,
-        CASCODE: back_nv * 1e-9 * transconductance * fold_gain,
+        pair: front_nv * 1e-9 * input_gain,
+        CASCODE: back_nv * 1e-9 * transconductance * fold_gain * math.sqrt(0.5),
+        switch: back_nv * 1e-9 * transconductance * fold_gain * math.sqrt(0.5),
         RB: rb_nv * 1e-9 * (1e5 / NOISE_GRID) * input_gain,
         "rck": np.full(NOISE_GRID.size, 3e-7),
     }
@@ -164,14 +201,33 @@ def noise_folder(folder, front_nv=20.0, back_nv=10.0, rb_nv=5.0, transconductanc
 
 def test_noise_known_answer(tmp_path):
     figures = held.noise(noise_folder(tmp_path))
-    front = 20.0**2 * sum(WEIGHTS) + sum(w * (5.0 / k)**2 for w, k in zip(WEIGHTS, (1, 3, 5, 7, 9)))
+    # the odd-harmonic weights add up to 1, the tail taken at the 9th harmonic
+    rb = sum(w * (5.0 / k)**2 for w, k in zip(WEIGHTS, (1, 3, 5, 7, 9))) + (1 - sum(WEIGHTS)) * (5.0 / 9)**2
+    front = 20.0**2 + rb
     assert figures["front_nv"] == pytest.approx(math.sqrt(front), rel=1e-3)
     assert figures["back_nv"] == pytest.approx(10.0, rel=1e-3)
     assert figures["noise_nv"] == pytest.approx(math.sqrt(front + 100.0), rel=1e-3)
-    assert figures["rb_nv"] == pytest.approx(math.sqrt(sum(w * (5.0 / k)**2 for w, k in zip(WEIGHTS, (1, 3, 5, 7, 9)))),
-                                             rel=1e-3)
+    assert figures["rb_nv"] == pytest.approx(math.sqrt(rb), rel=1e-3)
     assert figures["gm_input_us"] == pytest.approx(300.0, rel=1e-3)
     assert figures["unchopped_nv"] > 100 * figures["noise_nv"]
+
+
+def test_noise_extracted_core(tmp_path):
+    schematic = held.noise(noise_folder(tmp_path / "schematic"))
+    extracted = held.noise(noise_folder(tmp_path / "extracted", core=EXTRACTED_CORE,
+                                        pair="m.xcore.x0.msky130_fd_pr__pfet_01v8_lvt",
+                                        switch="m.xcore.x1.msky130_fd_pr__nfet_01v8"))
+    for name in ("noise_nv", "front_nv", "back_nv"):
+        assert extracted[name] == pytest.approx(schematic[name], rel=1e-9)
+
+
+def test_channel_nets():
+    core = held.channel_nets(held.read_subcircuits_text(SCHEMATIC_CORE))
+    assert core == {"xinpair.xm1": {"jp", "tail"}, "xinpair.xm2": {"jn", "tail"}, "xchop_fold.xb1n": {"jp", "sp"}}
+    assert held.group(SWITCH, core) == "back"
+    assert held.group(PAIR, core) == "front"
+    with pytest.raises(ValueError):
+        held.group("m.xcore.xinpair.xm3.msky130_fd_pr__pfet_01v8_lvt", core)
 
 
 def test_noise_scales_with_back(tmp_path):
@@ -181,7 +237,8 @@ def test_noise_scales_with_back(tmp_path):
     assert high["front_nv"] == pytest.approx(low["front_nv"], rel=1e-6)
 
 
-@pytest.mark.parametrize("garble", ["missing_fold", "sum", "unknown_block", "grid", "no_rb", "text"])
+@pytest.mark.parametrize("garble", ["missing_fold", "sum", "unknown_block", "grid", "no_rb", "text", "no_cells",
+                                    "no_core", "ports"])
 def test_noise_garbled(tmp_path, garble):
     folder = noise_folder(tmp_path)
     path = folder / "noise2.txt"
@@ -198,6 +255,12 @@ def test_noise_garbled(tmp_path, garble):
         write_table(folder / "fold2.txt", {"frequency": 1.01 * NOISE_GRID, "gain": np.full(NOISE_GRID.size, 1e5)})
     elif garble == "no_rb":
         noise_folder(folder, rb_nv=0.0)
+    elif garble == "no_cells":
+        (folder / "cells.spice").unlink()
+    elif garble == "no_core":
+        (folder / "cells.spice").write_text(SCHEMATIC_CORE.replace(".subckt core", ".subckt spare"))
+    elif garble == "ports":
+        (folder / "cells.spice").write_text(SCHEMATIC_CORE.replace("tail jp jn vdd inpair", "tail jp jn inpair"))
     else:
         path.write_text(text.replace("e-", "e_", 1))
     with pytest.raises(ValueError):

@@ -150,7 +150,8 @@ GRID = np.geomspace(1.0, 1e7, 71)
 def test_chopped_noise_power_laws():
     front = 1e-16 * (GRID / 1e5) ** 2
     back = 1e-13 / GRID
-    folded = 5 * 8 * 1e-16 / math.pi**2
+    weights = 8 / math.pi**2 * (1 + 1 / 9 + 1 / 25 + 1 / 49 + 1 / 81)
+    folded = 5 * 8 * 1e-16 / math.pi**2 + (1 - weights) * 81e-16
     baseband = 1e-13 * math.log(100) / 990
     expected = math.sqrt(folded + baseband)
     assert chopped_noise(GRID, front, back, 1e5) == pytest.approx(expected, rel=1e-5)
@@ -161,7 +162,9 @@ def test_chopped_noise_white_front():
     weights = 8 / math.pi**2 * (1 + 1 / 9 + 1 / 25 + 1 / 49 + 1 / 81)
     assert weights == pytest.approx(0.95961, abs=1e-5)
     noise = chopped_noise(GRID, np.full(GRID.size, density), np.full(GRID.size, 1e-40), 1e5)
-    assert noise == pytest.approx(math.sqrt(weights * density), rel=1e-6)
+    assert noise == pytest.approx(30e-9, rel=1e-6)
+    three = chopped_noise(GRID, np.full(GRID.size, density), np.full(GRID.size, 1e-40), 1e5, harmonics=3)
+    assert three == pytest.approx(30e-9, rel=1e-6)
 
 
 def test_chopped_noise_bad_input():
