@@ -1,6 +1,7 @@
 # ratchop: build the logic netlist, run the whole circuit at typical, run the tests.
 #   make        build, then the whole circuit at tt_27C_1v80: gain and output amplitude
 #   make test   the test command: build, then the unit tests
+#   make layout the GDS of the drawn core, build/layout/core.gds
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ratchop.toml
@@ -10,12 +11,13 @@ export PDK_ROOT
 
 CTRL_SP := build/ctrl/ratchop_ctrl.sp
 CTRL_V := build/ctrl/ratchop_ctrl.v
+CORE_GDS := build/layout/core.gds
 
-.PHONY: all build typical test clean
+.PHONY: all build layout typical test clean
 
 all: typical
 
-build: $(CTRL_SP) build/gen/caps.sp
+build: $(CTRL_SP) build/gen/caps.sp layout
 
 # Logic: Yosys maps the RTL onto sky130_fd_sc_hd, then the gate netlist becomes a
 # SPICE subcircuit of the kit's cells, simulated as transistors.
@@ -31,6 +33,11 @@ $(CTRL_SP): $(CTRL_V) scripts/ctrl_spice.py
 build/gen/caps.sp: scripts/caps_netlist.py
 	mkdir -p build/gen
 	$(PYTHON) scripts/caps_netlist.py $@
+
+# The core's GDS is redrawn on every call (about a second), so a patched
+# script never meets a GDS that only looks newer.
+layout:
+	$(PYTHON) layout/core.py $(CORE_GDS)
 
 typical: build
 	$(SIGNOFF) sim $(CONFIG) amp --corner $(TYPICAL) --out build/sim/amp
