@@ -39,14 +39,10 @@ def cuts(name, x0, y0, x1, y1):
             box(name, x, y, x + size, y + size)
 
 
-def via(x, y, upper="met2"):
-    """Via from metal 1 to metal 2 (or to metal 3) with its landing pads."""
+def via(x, y):
     box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
     box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    if upper == "met3":
-        box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
 def via2(x, y):
@@ -177,16 +173,15 @@ def phase_lines(x0, x1, names):
 # so A and B share one centroid. Sources on tail alternate with the drains.
 
 PAIR_X, PAIR_Y, PAIR_PITCH = 2.0, 26.0, 2.0
-units = "ABBA" * 6
-gates = ["D"] + [unit for unit in units for _ in (0, 1)] + ["D"]
-strips = ["tail"] + ["tail"] + [net for unit in units for net in ("jp" if unit == "A" else "jn", "tail")] + ["tail"]
-strips = strips[:len(gates) + 1]
+UNITS = "ABBA" * 6
+PAIR_GATES = ["D"] + [unit for unit in UNITS for _ in (0, 1)] + ["D"]
+PAIR_STRIPS = ["tail", "tail"] + [net for unit in UNITS for net in ("jp" if unit == "A" else "jn", "tail")] + ["tail"]
 
 
 def build(path):
     contact = mos(PAIR_X, PAIR_Y, "p", 20, 1.5, PAIR_PITCH,
-                  ["bottom" if gate == "D" else "top" for gate in gates], lvt=True)
-    right = PAIR_X + len(gates) * PAIR_PITCH
+                  ["bottom" if gate == "D" else "top" for gate in PAIR_GATES], lvt=True)
+    right = PAIR_X + len(PAIR_GATES) * PAIR_PITCH
 
     # WELL TIE
     # A ring of N tap on tail keeps every finger within 15 um of a tap (LU.3).
@@ -205,7 +200,7 @@ def build(path):
     # A second tail bus below the drain buses gives jn the same neighbours as
     # jp and screens it from the phase lines of the choppers.
     bus = {"tail": PAIR_Y - 1.2, "jp": PAIR_Y - 2.0, "jn": PAIR_Y - 2.8}
-    for k, net in enumerate(strips):
+    for k, net in enumerate(PAIR_STRIPS):
         xc = PAIR_X + k * PAIR_PITCH
         box("met1", xc - 0.16, bus[net] - 0.16, xc + 0.16, PAIR_Y + 1)
         via(xc, bus[net])
@@ -216,8 +211,9 @@ def build(path):
 
     # PAIR GATES
     # vgp and vgn leave at the top, the far side from the feedback chopper.
+    # The dummies' gates drop to the vdd rail of the choppers.
     lines = {"A": PAIR_Y + 22.2, "B": PAIR_Y + 23.0}
-    for k, gate in enumerate(gates):
+    for k, gate in enumerate(PAIR_GATES):
         xc = PAIR_X + (k + 0.5) * PAIR_PITCH
         if gate == "D":
             box("met1", xc - 0.16, VDD_Y, xc + 0.16, contact["bottom"])
@@ -251,7 +247,7 @@ def build(path):
     phase_lines(x - 0.5, end, ["p1", "p2", "p1b", "p2b"])
 
     # SUPPLIES
-    left, right = 0.5, PAIR_X + len(gates) * PAIR_PITCH + 1.5
+    left, right = 0.5, right + 1.5
     tap(left, VSS_Y - 0.225, right, VSS_Y + 0.225, "psdm")
     tap(left, VDD_Y - 0.225, right, VDD_Y + 0.225, "nsdm")
     box("nwell", left - 0.4, NWELL_Y, right + 0.4, VDD_Y + 0.6)
