@@ -6,8 +6,9 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 1.2m 0 200n
+tran 50n 1.2m 0 50n
 let vod = v(outp)-v(outn)
-wrdata wave.txt vod
+let rst = v(xdut.rst)
+wrdata wave.txt vod rst
 .endc
 .end

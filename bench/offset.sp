@@ -5,8 +5,9 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 260u 0 200n
+tran 50n 260u 0 50n
 let vod = v(outp)-v(outn)
-wrdata wave.txt vod
+let rst = v(xdut.rst)
+wrdata wave.txt vod rst
 .endc
 .end

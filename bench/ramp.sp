@@ -35,7 +35,7 @@ xdut vdd 0 inp inn outp outn clk en t0 t0 t0 t0 t0 ratchop
 set wr_singlescale
 set wr_vecnames
 save outp outn xdut.rst xdut.rdy xdut.vgp xdut.vgn vdd
-tran 50n 450u 0 100n uic
+tran 50n 450u 0 50n uic
 let vod = v(outp)-v(outn)
 wrdata wave.txt vod
 meas tran rst_at_ramp_end find v(xdut.rst) at=100u

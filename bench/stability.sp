@@ -7,7 +7,7 @@ set wr_singlescale
 set wr_vecnames
 
 * SETTLE WITH THE CLOCK RUNNING
-tran 50n 200u 0 100n
+tran 50n 200u 0 50n
 meas tran settledp avg v(outp) from=160u to=200u
 meas tran settledn avg v(outn) from=160u to=200u
 meas tran settledc avg v(cmc) from=160u to=200u

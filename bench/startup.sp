@@ -11,9 +11,10 @@ foreach input 4m -4m
     alterparam vdc = $input
     alterparam ten = $enable
     reset
-    tran 50n 320u 0 200n
+    tran 50n 320u 0 50n
     let vod = v(outp)-v(outn)
-    wrdata case{$&case}.txt vod
+    let rst = v(xdut.rst)
+    wrdata case{$&case}.txt vod rst
     let case = case + 1
   end
 end

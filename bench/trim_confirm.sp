@@ -5,9 +5,10 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 203u 0 100n
+tran 50n 203u 0 50n
 let vod = v(outp)-v(outn)
-wrdata confirm.txt vod
+let rst = v(xdut.rst)
+wrdata confirm.txt vod rst
 meas tran supply avg v(vdd) from=100u to=200u
 let source_dvt_uv = 1e6*(@m.xdut.xota.xsrcp.msky130_fd_pr__pfet_01v8[delvto] - @m.xdut.xota.xsrcn.msky130_fd_pr__pfet_01v8[delvto])
 print source_dvt_uv

@@ -77,7 +77,8 @@ xp2b a2 p2b vdd vss clkgen_inv wn=0.6 wp=1.8 $ 80 fF in about 1 ns
 
 * F SET
 * A phase turns off only after the other is on at its output line, then through two
-* inverters of 1.6 um length, so the overlap stays between 1.6 and 2.5 ns with the core as load.
+* inverters of 1.5 um length, so the overlap stays between 1.1 and 2.8 ns over the crossings of
+* process, supply and temperature with the core as load.
 xc1 ckb e2 c1 vdd vss clkgen_nand2
 xc2 ckd e1 c2 vdd vss clkgen_nand2
 xf1x c1 f1x vdd vss clkgen_inv
@@ -86,9 +87,9 @@ xf1b c1 f1b vdd vss clkgen_inv wn=1 wp=3 $ 150 fF in about 1 ns
 xf2x c2 f2x vdd vss clkgen_inv
 xf2 f2x f2 vdd vss clkgen_inv wn=1 wp=3 $ 150 fF in about 1 ns
 xf2b c2 f2b vdd vss clkgen_inv wn=1 wp=3 $ 150 fF in about 1 ns
-xe1a f1 e1a vdd vss clkgen_inv nlen=1.6 plen=1.6 $ overlap delay
-xe1 e1a e1 vdd vss clkgen_inv nlen=1.6 plen=1.6 $ overlap delay
-xe2a f2 e2a vdd vss clkgen_inv nlen=1.6 plen=1.6 $ overlap delay
-xe2 e2a e2 vdd vss clkgen_inv nlen=1.6 plen=1.6 $ overlap delay
+xe1a f1 e1a vdd vss clkgen_inv nlen=1.5 plen=1.5 $ overlap delay
+xe1 e1a e1 vdd vss clkgen_inv nlen=1.5 plen=1.5 $ overlap delay
+xe2a f2 e2a vdd vss clkgen_inv nlen=1.5 plen=1.5 $ overlap delay
+xe2 e2a e2 vdd vss clkgen_inv nlen=1.5 plen=1.5 $ overlap delay
 
 .ends

@@ -143,6 +143,28 @@ def ripple_pp(time, value, start, stop):
 
 # FIGURES
 
+def check_one_release(time, reset):
+    """Time at which reset falls through half its high level; raises if it never does or rises again.
+
+    A logic upset in the simulation shows as a second reset pulse, which would
+    restart the amplifier and spoil any figure taken after it.
+    """
+    time = np.asarray(time, dtype=float)
+    reset = np.asarray(reset, dtype=float)
+    if time.shape != reset.shape or time.size < 2:
+        raise ValueError("time and reset must be equal arrays of 2 or more points")
+    half = reset.max() / 2
+    if not reset[0] > half:
+        raise ValueError("reset does not start asserted")
+    low = np.flatnonzero(reset < half)
+    if low.size == 0:
+        raise ValueError("reset is never released")
+    again = np.flatnonzero(reset[low[0]:] > half)
+    if again.size:
+        raise ValueError(f"reset rose again at {time[low[0] + again[0]]:.6g} s")
+    return float(time[low[0]])
+
+
 def settling_time(times_of_periods, averages, final, tolerance):
     """End time of the first period average of the final run inside the band."""
     times_of_periods = np.asarray(times_of_periods, dtype=float)

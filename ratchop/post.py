@@ -16,7 +16,8 @@ SIGNAL_FREQUENCY = 1e3
 
 
 def _wave(folder, name="wave.txt"):
-    table = measure.read_table(Path(folder) / name, ["vod"])
+    table = measure.read_table(Path(folder) / name, ["vod", "rst"])
+    measure.check_one_release(table["time"], table["rst"])
     return table["time"], table["vod"]
 
 

@@ -155,7 +155,8 @@ def main():
                            f"{confirm['source_dvt_uv']} uV at the corner")
     if abs(confirm["supply"] - vdd) > 1e-3:
         raise RuntimeError(f"supply {confirm['supply']} V in the confirmation run, corner is {vdd} V")
-    table = measure.read_table(folder / "confirm.txt", ["vod"])
+    table = measure.read_table(folder / "confirm.txt", ["vod", "rst"])
+    measure.check_one_release(table["time"], table["rst"])
     ripple = measure.ripple_pp(table["time"], table["vod"], *window())
 
     print(f"code = {code}")

@@ -6,11 +6,15 @@ import pytest
 from ratchop import post
 
 
-def write_wave(path, time, vod):
+def write_wave(path, time, vod, release=15e-6, relapse=None):
+    """vod with the reset line of the whole-circuit decks, released once unless relapse is given."""
+    reset = np.where(time < release, 1.8, 0.0)
+    if relapse is not None:
+        reset = np.where((time > relapse) & (time < relapse + 10e-6), 1.8, reset)
     with open(path, "w") as file:
-        file.write("time vod\n")
-        for t, v in zip(time, vod):
-            file.write(f"{t:.12e} {v:.12e}\n")
+        file.write("time vod rst\n")
+        for t, v, r in zip(time, vod, reset):
+            file.write(f"{t:.12e} {v:.12e} {r:.6e}\n")
 
 
 def chopped_output(time, level, ripple, enable, tau):
@@ -41,6 +45,28 @@ def test_fullscale_ignores_offset_and_ripple(tmp_path):
 def test_missing_wave_fails(tmp_path):
     with pytest.raises(ValueError):
         post.fullscale(tmp_path)
+
+
+@pytest.mark.parametrize("bench", ["amp", "fullscale", "offset"])
+def test_second_reset_fails(tmp_path, bench):
+    time = np.linspace(0, 1.2e-3, 24001)
+    write_wave(tmp_path / "wave.txt", time, 0.2 * np.sin(2 * math.pi * 1e3 * time), relapse=272.5e-6)
+    with pytest.raises(ValueError, match="rose again"):
+        post.BENCHES[bench](tmp_path)
+
+
+def test_reset_never_released_fails(tmp_path):
+    time = np.linspace(0, 1.2e-3, 24001)
+    write_wave(tmp_path / "wave.txt", time, 0.2 * np.sin(2 * math.pi * 1e3 * time), release=2e-3)
+    with pytest.raises(ValueError, match="never released"):
+        post.amp(tmp_path)
+
+
+def test_wave_without_reset_fails(tmp_path):
+    time = np.linspace(0, 1.2e-3, 2401)
+    (tmp_path / "wave.txt").write_text("time vod\n" + "".join(f"{t:.9e} 0.1\n" for t in time))
+    with pytest.raises(ValueError, match="no column rst"):
+        post.amp(tmp_path)
 
 
 # OFFSET
@@ -84,3 +110,13 @@ def test_startup_reads_all_cases(tmp_path):
     assert len(figures["settle_us"]) == 4
     assert figures["settle_us"][3] > figures["settle_us"][0]
     assert figures["ripple100_mv"] == pytest.approx([8, 8, 8, 8], rel=1e-2)
+
+
+def test_startup_second_reset_fails(tmp_path):
+    time = np.linspace(0, 320e-6, 32001)
+    for index, (level, enable) in enumerate(post.STARTUP_CASES):
+        relapse = 272.5e-6 if index == 3 else None
+        write_wave(tmp_path / f"case{index}.txt", time, chopped_output(time, 100 * level, 0.008, enable, 6e-6),
+                   relapse=relapse)
+    with pytest.raises(ValueError, match="rose again"):
+        post.startup(tmp_path)

@@ -5,3 +5,14 @@ In a 1.2 ms whole-circuit run at tt_27C_1v80 the output fell to zero for one clo
 Fix: every run uses Gear integration (`method=gear` in the sign-off configuration). The same 280 us run then keeps rst low, at 1.5 times the run time. A tighter truncation tolerance (trtol=1) also cured it, at twice the run time.
 
 The same upset came back at 272.5 us at tt_27C_1v80 after the cascode boosters were moved ahead of the folding-node chopper, with Gear alone. A 320 us start-up probe kept rst low with reltol=1e-4, trtol=1 or trtol=3 added to Gear, and the start-up bench then ran clean at all three corners with reltol=1e-4 and with trtol=3. A whole sign-off run with reltol=1e-4 took 43 minutes on 8 cores, and one 1.2 ms run at tt_27C_1v80 took 440 s against 294 s with trtol=3, so every run now uses Gear with trtol=3. The two settings gave the same full-scale output within 0.01 mV, but the start-up time at ss_n40C_1v62 came out one chopping period shorter with trtol=3 (61.5 against 71.5 us), because the period averages there lie close to the 0.1% band.
+
+## The same upset at a crossing, and what removed the dependence on the step setting
+
+A start-up run at ff_n40C_1v62 (the crossings configuration, four cases of the `startup` bench, schematic) reset itself at 272.5 us in three of four cases with Gear and trtol=3. Junction areas and 2 fF wire loads on every net of the logic netlist (now written by `scripts/ctrl_spice.py`, since the kit's cell netlists carry no diffusion) did not remove it: one case of four still failed with Gear alone and one with trtol=3 as well.
+
+Saving the release flip-flop's inner nodes in the failing case showed the cause. The solver had stepped at the 200 ns step bound up to the breakpoint of the clock edge, and the first step after it (0.53 ns, CLK at 0.43 V, the cell's inner clock not yet switched) put the slave latch of the dfrtp cell in its other state. Over a step hundreds of times longer than the latch's own time constant both states solve the integration formula, and Newton's method landed in the wrong one. Raising the iteration limit (itl4 from 10 to 100) gave the same result, so no failed iteration was involved.
+
+Fix, in two parts:
+
+- Every transient bounds its step to 50 ns, 1/200 of the chopping period, so the solver never reaches a clock edge from a step of 200 ns. The failing case and all four start-up cases at ff_n40C_1v62 then ran clean with Gear alone, which is also faster than Gear with trtol=3 (5.7 against 6.8 minutes for the four cases), so trtol=3 was dropped.
+- Because a bound on the step cannot prove that the solver never picks the other state, the reset line is written with every whole-circuit waveform, and the posts of the amp, fullscale, offset and startup benches and the trim confirmation fail when rst rises again after its release. An upset can no longer pass as a figure.
