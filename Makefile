@@ -2,6 +2,7 @@
 #   make        build, then the whole circuit at tt_27C_1v80: gain and output amplitude
 #   make test   the test command: build, then the unit tests
 #   make layout the GDS of the drawn core, build/layout/core.gds
+#   make crossings  the block benches and start-up at every crossing of the ranges (records)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ratchop.toml
@@ -13,7 +14,7 @@ CTRL_SP := build/ctrl/ratchop_ctrl.sp
 CTRL_V := build/ctrl/ratchop_ctrl.v
 CORE_GDS := build/layout/core.gds
 
-.PHONY: all build layout typical test clean
+.PHONY: all build layout typical test crossings clean
 
 all: typical
 
@@ -45,6 +46,10 @@ typical: build
 
 test: build
 	$(PYTHON) -m pytest -q tests
+
+# About 90 CPU minutes, so it is recorded in the README and not run in CI.
+crossings: build
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
