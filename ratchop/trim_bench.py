@@ -128,7 +128,9 @@ def window():
     return start, start + PERIODS * CHOP_PERIOD
 
 
-def main():
+def main(argv):
+    if argv[1:] not in ([], ["block"]):
+        raise ValueError("usage: python3 -m ratchop.trim_bench [block]")
     folder = Path(os.environ["SIGNOFF_DIR"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -139,6 +141,10 @@ def main():
     text = compose(ROOT / "bench/trim_block.sp", trim_header(seed, has_mismatch(header)), netlist)
     block = measure.printed_values(simulate(folder, "block", text), BLOCK_FIGURES)
     offset, step = block_currents(block)
+    if argv[1:] == ["block"]:
+        print(f"offset_current_na = {offset * 1e9:.6g}")
+        print(f"step_na = {step * 1e9:.6g}")
+        return
 
     # CODE ON THE RIPPLE MODEL
     code, model_ripple = trim.trim_on_model(offset, step, GM, F_CL, BETA, F_CH)
@@ -168,6 +174,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         sys.exit(f"trim: {error}")

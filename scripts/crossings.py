@@ -41,8 +41,10 @@ def run(bench, corner):
         values = [float(value) for value in re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE)]
         if done.returncode != 0 or not values or not all(map(math.isfinite, values)):
             cells.append("failed")
-        elif direction is None:
+        elif direction is None and min(values) != max(values):
             cells.append(f"{min(values):.3g} to {max(values):.3g}")
+        elif direction is None:
+            cells.append(f"{values[0]:.3g}")
         else:
             cells.append(f"{direction(values):.3g}")
     return bench, corner, cells
