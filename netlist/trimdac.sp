@@ -5,7 +5,7 @@
 * holds nearly flat over temperature, while the unit current is close to PTAT.
 * The reference therefore adds a CTAT part, Vgs/R, taken as the current that
 * the resistor steals from a diode fed with one P unit. A second P unit less
-* 4/5 of the diode current leaves I_U/5 + (4/5)*Vgs/R, about 0.72 uA at tt,
+* 4/5 of the diode current leaves I_U/5 + (4/5)*Vgs/R, about 0.7 uA at tt,
 * which tracks the offset current within 2% from -40 to 85 C.
 xpa na vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P unit
 xrx na vss vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.85 MOhm, same type as the beta multiplier resistor
