@@ -32,7 +32,7 @@ The old-DAC ratios are from 10 of those seeds. The new step follows the offset c
 
 ## Budget for a 3.5-sigma part
 
-The part has 1172 nA of offset current at the trim condition. Its residual at a corner is 1172 nA times the difference of the two ratios, plus half an LSB times the step ratio. The ripple uses 0.31 mV/nA, the ripple model at the fast corner with the pair's 500 uS. The trim bench runs give about 0.23 mV/nA at ss_n40C_1v62 and ff_85C_1v98, so the figures below are on the high side.
+The part has 1172 nA of offset current at the trim condition. Its residual at a corner is 1172 nA times the difference of the two ratios, plus half an LSB times the step ratio. The ripple uses 0.31 mV/nA, the ripple model at the fast corner with the pair's 500 uS. The trim bench runs give 0.21 and 0.23 mV/nA at ss_n40C_1v62 and ff_85C_1v98 (ripple against the residual that the block runs predict, 20 samples), so the figures below are on the high side.
 
 | Condition | drift, expected | residual | ripple | drift, worst sample | residual | ripple |
 |---|---|---|---|---|---|---|
@@ -54,6 +54,6 @@ With the old DAC the expected drift was 20% at ss_n40C_1v62 and 22% at ff_85C_1v
 | ripple after trim, ss_n40C_1v62 | 5.7 to 28.7 mV | 1.3 to 14.6 mV |
 | ripple after trim, ff_85C_1v98 | 0.8 to 24.6 mV | 0.9 to 15.2 mV |
 
-The ripple rows are from the trim bench, 10 samples at each corner, schematic. The OTA draws the same mismatch for the same seed with either DAC, because the DAC is expanded after the OTA.
+The ripple rows are from the trim bench, 10 samples at each corner, schematic. With 20 samples at ss_n40C_1v62 and ff_85C_1v98 the largest ripple was 14.6 and 16.9 mV. The two samples above 500 nA (seeds 13 and 19) gave 5.2 and 3.9 mV at ss_n40C_1v62 and 8.7 and 16.9 mV at ff_85C_1v98. The OTA draws the same mismatch for the same seed with either DAC, because the DAC is expanded after the OTA.
 
 We also ran the crossings, 10 seeds each. With fast devices at 85 C and 1.62 V, and with slow devices against low resistors at -40 C, the expected drift is 0.8% and 2.8%. With fast devices against high resistors at 85 C and 1.98 V it is 5.8% (34 mV for the 3.5-sigma part), because the step follows 1/R fully and the pair's gm, in moderate inversion, does not. The old DAC was off by 12% there in the other direction.
