@@ -25,7 +25,7 @@ vpd pd 0 0
 xbias pd rdy vbp vbn vcp vcn vdd 0 bias
 xclkgen ck rst q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd 0 clkgen
 xchop_in inp inn ap an q1 q1b q2 q2b vdd 0 chop_in
-xcaps ap an bp bn vgp vgn outp outn caps
+xcaps ap an bp bn vgp vgn outp outn 0 caps
 xvgbias vgp vgn rst pd vbp vdd 0 vgbias
 xchop_fb outp outn bpx bnx p1 p1b p2 p2b vdd 0 chop_fb
 xinpair vgp vgn tail jp jn vdd inpair

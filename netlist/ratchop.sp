@@ -19,7 +19,7 @@ xbias pd rdy vbp vbn vcp vcn VDD VSS bias $ vcn is left internal, since the NMOS
 
 * INPUT AND FEEDBACK NETWORK
 xchop_in INP INN ap an q1 q1b q2 q2b VDD VSS chop_in
-xcaps ap an bp bn vgp vgn OUTP OUTN caps
+xcaps ap an bp bn vgp vgn OUTP OUTN VSS caps
 xvgbias vgp vgn rst pd vbp VDD VSS vgbias
 xchop_fb OUTP OUTN bp bn p1 p1b p2 p2b VDD VSS chop_fb
 
