@@ -26,13 +26,12 @@ xcsn3 cmc outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn4 cmc outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * REFRESH CAPACITORS
-* 4 x 4 um, about 33 fF, per side and phase. Set a charges between vref and vbn in p1
-* and joins the sense capacitors in p2; set b does the opposite. Each output sees
-* them as 1/(2*fch*C) of load, so the 100 fF units cost 0.55% of gain at ss_n40C_1v62.
-xcrap crapc crapo sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcran cranc crano sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcrbp crbpc crbpo sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcrbn crbnc crbno sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* One 100 fF unit per side and phase. Set a charges between vref and vbn in p1 and
+* joins the sense capacitors in p2; set b does the opposite.
+xcrap crapc crapo sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcran cranc crano sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrbp crbpc crbpo sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrbn crbnc crbno sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * REFRESH SWITCHES, SET A
 xa1n crapo p1 vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

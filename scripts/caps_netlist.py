@@ -8,7 +8,7 @@ OUTPUT_UNIT = "w=22 l=22"  # about 1 pF
 INPUT_UNITS = 100
 FEEDBACK_UNITS = 1
 OUTPUT_UNITS = 9
-FEEDBACK_RESISTOR = "w=0.35 l=450"  # high_po, about 450 kOhm
+FEEDBACK_RESISTOR = "w=0.35 l=550"  # high_po, about 550 kOhm
 
 
 def array(prefix, top, bottom, count, size):
@@ -29,9 +29,9 @@ def main(path):
         "* The outer plates are fed through resistors, so the feedback charge reaches the",
         "* virtual grounds as slowly as the input charge does through the bridge arm and",
         "* the input chopper. A faster feedback plate left a spike at every edge that cost",
-        "* 1.5% of gain at ss_n40C_1v62. R*Cfb is Cin times 4.5 kOhm, the input switch at",
-        "* that corner with a 2 kOhm arm. With a lower arm the feedback charge lags, which",
-        "* adds gain and offsets part of the loop-gain error.",
+        "* 1.5% of gain at ss_n40C_1v62. R*Cfb is Cin times 5.5 kOhm, the input switch at",
+        "* that corner with a 3 kOhm arm. With a lower arm the feedback charge lags,",
+        "* which adds gain and offsets part of the loop-gain error.",
         *array("cfbp", "vgp", "bfp", FEEDBACK_UNITS, UNIT),
         *array("cfbn", "vgn", "bfn", FEEDBACK_UNITS, UNIT),
         f"xrfbp bp bfp vss sky130_fd_pr__res_high_po {FEEDBACK_RESISTOR}",

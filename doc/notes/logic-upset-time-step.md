@@ -5,3 +5,5 @@ In a 1.2 ms whole-circuit run at tt_27C_1v80 the output fell to zero for one clo
 Fix: every run uses Gear integration (`method=gear` in the sign-off configuration). The same 280 us run then keeps rst low, at 1.5 times the run time. A tighter truncation tolerance (trtol=1) also cured it, at twice the run time.
 
 The same upset came back at 272.5 us at tt_27C_1v80 after the cascode boosters were moved ahead of the folding-node chopper, with Gear alone. A 320 us start-up probe kept rst low with reltol=1e-4, trtol=1 or trtol=3 added to Gear, and the start-up bench then ran clean at all three corners with reltol=1e-4 and with trtol=3. A whole sign-off run with reltol=1e-4 took 43 minutes on 8 cores, and one 1.2 ms run at tt_27C_1v80 took 440 s against 294 s with trtol=3, so every run now uses Gear with trtol=3. The two settings gave the same full-scale output within 0.01 mV, but the start-up time at ss_n40C_1v62 came out one chopping period shorter with trtol=3 (61.5 against 71.5 us), because the period averages there lie close to the 0.1% band.
+
+The upset is still reachable with Gear and trtol=3. A scratch copy of the `amp` deck at ss_n40C_1v62, with the 0.5 fF across each feedback capacitor removed, had rst high for one clock period at 282.5 us, and the 1 kHz amplitude came out 2.5% low. Another scratch run at the same corner (tail at 90 P units) showed rst pulse to 1.4 V for about 1 ns at 1092.5 us, with a 0.55 mV step in one period average of the output. The `amp` run at ss_n40C_1v62 after the feedback-resistor change has a step of the same size in the period average ending near 1.10 ms, which moves the 1 kHz amplitude by less than 0.01%.
