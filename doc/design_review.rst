@@ -25,7 +25,7 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
    * - R3
      - The gain budget left out the finite loop gain and the switching loads of Cfb and the CMFB.
      - Serious
-     - The loop gain budget counts Rout, the Cfb switching load 1/(4·fch·Cfb) and the CMFB load. Gain is measured by transient.
+     - The loop gain budget counts Rout, the Cfb switching load 1/(4·fch·Cfb) and the CMFB load. Gain is measured by transient. The transient runs then showed a further 1.5% at ss_n40C_1v62 from the feedback charge reaching the virtual grounds before the input charge, so each Cfb is fed through 550 kOhm.
      - ``amp`` and ``fullscale`` benches (rows gain, function, function_typical).
    * - R4
      - A short EN pulse that the clock never samples low left the amplifier running without a reset.

@@ -6,4 +6,10 @@ Fix: every run uses Gear integration (`method=gear` in the sign-off configuratio
 
 The same upset came back at 272.5 us at tt_27C_1v80 after the cascode boosters were moved ahead of the folding-node chopper, with Gear alone. A 320 us start-up probe kept rst low with reltol=1e-4, trtol=1 or trtol=3 added to Gear, and the start-up bench then ran clean at all three corners with reltol=1e-4 and with trtol=3. A whole sign-off run with reltol=1e-4 took 43 minutes on 8 cores, and one 1.2 ms run at tt_27C_1v80 took 440 s against 294 s with trtol=3, so every run now uses Gear with trtol=3. The two settings gave the same full-scale output within 0.01 mV, but the start-up time at ss_n40C_1v62 came out one chopping period shorter with trtol=3 (61.5 against 71.5 us), because the period averages there lie close to the 0.1% band.
 
-The upset is still reachable with Gear and trtol=3. A scratch copy of the `amp` deck at ss_n40C_1v62, with the 0.5 fF across each feedback capacitor removed, had rst high for one clock period at 282.5 us, and the 1 kHz amplitude came out 2.5% low. Another scratch run at the same corner (tail at 90 P units) showed rst pulse to 1.4 V for about 1 ns at 1092.5 us, with a 0.55 mV step in one period average of the output. The `amp` run at ss_n40C_1v62 after the feedback-resistor change has a step of the same size in the period average ending near 1.10 ms, which moves the 1 kHz amplitude by less than 0.01%.
+The upset is still reachable with Gear and trtol=3, always at a rising CLK edge, and small changes elsewhere in the netlist move it in and out. At ss_n40C_1v62 in the `amp` deck:
+
+- With the 0.5 fF across each feedback capacitor removed (scratch), rst stayed high for one period from 282.5 us, and the 1 kHz amplitude came out 2.5% low.
+- With the tail at 90 P units (scratch), rst rose to 1.4 V for about 1 ns at 1092.5 us and left a 0.55 mV step in one period average of the output.
+- With 500 kOhm feedback resistors, a step on the way to the present 550 kOhm, the same edge at 1092.5 us dropped the output for one period. The bench printed 39.77 dB, against 39.85 dB from a sine fit to the period averages before that edge.
+
+The present netlist runs clean at the three corners. A check that the upset is absent (rst low after release) would make a failed run visible instead of a low figure.
