@@ -26,7 +26,7 @@ xbias pd rdy vbp vbn vcp vcn vdd 0 bias
 xclkgen ck rst q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd 0 clkgen
 xcore inp inn ap an vgp vgn tail jp jn sp sn tp tn up un ga gb gp gn outp outn bpx bnx
 + q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd 0 core
-xcaps ap an bp bn vgp vgn outp outn caps
+xcaps ap an bp bn vgp vgn outp outn 0 caps
 xvgbias vgp vgn rst pd vbp vdd 0 vgbias
 xota tail jp jn sp sn tp tn up un ga gb gp gn outp outn cmc vbp vcp vdd 0 ota
 xtrimdac 0 0 0 0 0 jp jn pd vbp vdd 0 trimdac

@@ -20,7 +20,7 @@ xcore INP INN ap an vgp vgn tail jp jn sp sn tp tn up un ga gb gp gn OUTP OUTN b
 + q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b VDD VSS core
 
 * INPUT AND FEEDBACK NETWORK
-xcaps ap an bp bn vgp vgn OUTP OUTN caps
+xcaps ap an bp bn vgp vgn OUTP OUTN VSS caps
 xvgbias vgp vgn rst pd vbp VDD VSS vgbias
 
 * OTA
