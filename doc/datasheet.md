@@ -43,11 +43,11 @@ Schematic figures from `signoff run signoff/ratchop.toml` on this machine, at th
 
 At every edge of the input chopper the charge of Cin flows through the bridge arms, so the gain depends on the source resistance. Each feedback capacitor is fed through 550 kOhm, which gives its charge the time constant of the input charge with arms of about 3 kOhm at ss_n40C_1v62. The gain falls by about 0.04 dB for each kOhm of arm. The arms were swept at ss_n40C_1v62 only, where the gain is lowest and the slope (4·fch·Cin, with the high capacitance corner) is largest.
 
-| Arm resistance | 500 Ohm | 1 kOhm | 2 kOhm | 5 kOhm |
-|---|---|---|---|---|
-| Gain at ss_n40C_1v62 | 39.88 dB | 39.86 dB | 39.82 dB | 39.69 dB |
+| Arm resistance | 500 Ohm | 1 kOhm | 2 kOhm | 5 kOhm | 10 kOhm |
+|---|---|---|---|---|---|
+| Gain at ss_n40C_1v62 | 39.88 dB | 39.86 dB | 39.82 dB | 39.69 dB | 39.49 dB |
 
-The gain row (39.5 to 40.5 dB) holds for arms up to 5 kOhm, the largest that was run. By the same slope, a lower arm raises the gain by at most 0.02 dB above the 500 Ohm figures. The figures are from the `amp` bench with `--at rarm`, schematic, one run each. The 1 kOhm run lost one clock period to the logic upset described in the design notes, so its gain is a sine fit to the period averages from 0.4 to 1.2 ms. The bench printed 39.64 dB for it.
+The gain row (39.5 to 40.5 dB) holds for arms up to 5 kOhm, and 10 kOhm misses it by 0.01 dB. By the same slope, a lower arm raises the gain by at most 0.02 dB above the 500 Ohm figures. The figures are from the `amp` bench with `--at rarm`, schematic, one run each. The 1 kOhm run lost one clock period to the logic upset described in the design notes, so its gain is a sine fit to the period averages from 0.4 to 1.2 ms. The bench printed 39.64 dB for it.
 
 ## Curves
 
