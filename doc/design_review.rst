@@ -82,3 +82,93 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
      - Minor
      - ck stays low until EN and rdy are captured. rst alone charges the CMFB capacitors through static switches, with p1/p2 not toggling.
      - ``startup`` bench (output common mode and settling from enable).
+
+Review of the first cut and of the plan for the drawn core
+----------------------------------------------------------
+
+After the first cut had landed, its netlists, full-scale waveforms at the three corners and trim records of all thirty samples were read against the specification (F1 to F6), and the plan for the drawn core and the model was read by one reviewer who saw the specification, the plan and the landed netlists (S1 to S9, nothing simulated). The new DAC reference and the resistors ahead of the feedback capacitors changed the architecture, so that change was read once more by one reviewer who saw only the specification and the changed plan (C rows). Figures in the last column are from the runs named there; "extracted" means with the drawn core extracted from its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The offset current at the trim condition had a sigma of 335 nA over 100 samples, and the ±15 codes of 51 nA covered only 2.3 sigma. A 3-sigma part kept about 0.23 uA untrimmed, 50 to 70 mV of ripple.
+     - Serious
+     - The LSB is about 100 nA (seven LSB diodes on a new reference), so ±15 codes span 4.9 sigma. The pair carries about 80% of the variance and is fixed by the drawn core; twice the length in the sinks and sources would cut the sigma by only 10%.
+     - Record of 100 samples of the block-level offset current at tt_27C_1v80, extracted (README, Records); ``trim`` bench, row ripple.
+   * - F2
+     - The DAC step followed the near-PTAT unit current while the offset current follows the pair's gm, so about a fifth of the trimmed current came back at each temperature end. A 3.5-sigma part would keep about 58 mV of ripple.
+     - Serious
+     - The DAC reference is I_U/5 + (4/5)·Vgs/R with a high_po resistor of the beta multiplier's type, so the step goes as 1/R like the pair's gm. The expected drift of a 3.5-sigma part is under 2% at both temperature ends, which leaves it 19 to 24 mV of ripple on the ripple model, and 5.8% (34 mV) at the crossing of fast devices with high resistors (note on the trim range and tracking).
+     - ``trim`` bench, row ripple at the three corners; drift runs of the trim block deck at both temperature ends (note).
+   * - F3
+     - The gain was 39.64 dB at ss_n40C_1v62, 0.14 dB inside the limit before the drawn core and the Cfb unit's mismatch.
+     - Serious
+     - A spike at the virtual grounds, from the feedback charge arriving before the input charge, cost 1.5% (note on the gain at the slow corner). Each Cfb is now fed through 550 kOhm, so both charges arrive with the same time constant. The gain is held to 40 ±0.3 dB by own rows, and the datasheet gives it against the bridge arm resistance.
+     - ``amp`` bench, rows gain, gain_margin and gain_mismatch (three samples at ss_n40C_1v62), extracted.
+   * - F4
+     - A start-up run at ff, -40 C, 1.62 V reset itself at 272.5 us with EN and rdy steady: a flip-flop of the logic took its other state in the solver.
+     - Serious
+     - Every transient bounds its step to 50 ns with Gear, and the whole-circuit posts fail on a second reset pulse, so an upset can never pass as a figure (note on the logic and the time step). The logic netlist carries junction areas and wire loads.
+     - ``startup`` bench at ff_n40C_1v62 and at every crossing (README, Records); every whole-circuit bench in sign-off.
+   * - F5
+     - The clock-gate latch had no reset, so ck stayed high in power-down when CLK stopped high after EN fell.
+     - Serious
+     - The latch clears with the flip-flops while EN or rdy is low.
+     - Own row ctrl_ck_stopped_high (``ctrl`` bench); the first-cut logic gave 1.8 V there.
+   * - F6
+     - The chopped noise estimate stopped at the 9th harmonic, where the weights 8/(π²k²) add up to 0.960, so the white part read 4% low in power.
+     - Minor
+     - The rest of the sum is carried at the density of the last harmonic.
+     - ``noise`` bench; unit tests of the noise estimate.
+   * - S1
+     - The held-phase benches read the pair's saturation and grouped the noise by instance paths, which do not exist in the flat, renumbered extracted core.
+     - Serious
+     - The pair's saturation is read from its node voltages, and the core's devices are grouped front or back by the nets of their channels, from the run's netlist.
+     - ``stability`` and ``noise`` benches, extracted; unit tests with a flat core.
+   * - S2
+     - A run on the largest of 100 seeds does not show a 3.5-sigma part.
+     - Serious
+     - The tracking is judged by the measured drift applied to a 3.5-sigma part (F2), and the 100-sample record is taken on the final netlists with the core extracted.
+     - Note on the trim range and tracking; README, Records.
+   * - S3
+     - CI would pass 30 minutes once the core and the model land.
+     - Serious
+     - Crossings are runs recorded outside CI, faults aim at short benches, and the core's own configuration takes seconds.
+     - README, Run time.
+   * - S4
+     - The clock-gate latch had no reset (F5).
+     - Serious
+     - As F5.
+     - As F5.
+   * - S5
+     - Each femtofarad between bp and vgp on the same side costs 1% of gain.
+     - Minor
+     - The feedback chopper sits in the switch row, more than 25 um from the virtual-ground lines.
+     - Row cfb_coupling in ``signoff/core.toml``, extracted.
+   * - S6
+     - Uneven coupling from the phase lines to vgp and vgn gives offset.
+     - Minor
+     - Each chopper quad is drawn as two equal segments. The extraction gives 1 to 4 aF from each phase line to vgp or vgn, with differences under 1.5 aF.
+     - ``offset`` bench, extracted.
+   * - S7
+     - A dummy's gate on the wrong net is no layout fault that any check catches.
+     - Minor
+     - The planted layout fault swaps the channel wires of the feedback chopper's quad.
+     - Fault ``core_cross_swapped``, caught by LVS in ``signoff/core.toml``.
+   * - S8
+     - The clock generator's bench loaded its phases with fixed capacitors, and the overlap had 0.33 ns of margin at ff_85C_1v98.
+     - Minor
+     - The bench loads the phases with the core and 20 fF of routing each, and the overlap delay inverters are 1.5 um long. The overlap is 1.13 to 2.73 ns over the crossings.
+     - ``clkgen`` bench, extracted, rows clk_overlap_f and clk_overlap_f_max; crossings (README).
+   * - S9
+     - The model's source-resistance term is not a gain loss by itself.
+     - Minor
+     - The gain against bridge arm resistance is taken from transistor runs (datasheet). The model is later work.
+     - ``amp`` bench with the arm swept at ss_n40C_1v62.

@@ -56,8 +56,8 @@ def main(argv):
         sys.exit(__doc__.strip())
     out = Path(argv[3])
     out.mkdir(parents=True, exist_ok=True)
-    fullscale(argv[1], out / "fullscale.png", "tt_27C_1v80, schematic")
-    startup(argv[2], out / "startup.png", "tt_27C_1v80, schematic")
+    fullscale(argv[1], out / "fullscale.png", "tt_27C_1v80, core extracted")
+    startup(argv[2], out / "startup.png", "tt_27C_1v80, core extracted")
 
 
 if __name__ == "__main__":
