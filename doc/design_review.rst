@@ -75,8 +75,8 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
    * - D1
      - The untrimmed offset depends on the CLK duty D. An OTA offset Vos ahead of CHf leaves (2D-1)·Vos at the output, so a 45% duty with a 3-sigma offset of 0.96 mV gives about 117 uV at the input.
      - Serious
-     - The datasheet requires a CLK duty of 50 ±0.5% at the pin, and the offset budget carries the 12 uV that this allows. The offset bench takes the duty as a parameter. Two mismatch samples at tt_27C_1v80 gave 52 to 138 uV at 45% and 55% duty, against 7 to 39 uV at 50%, which confirms the case (first-cut OTA, with its boosters still behind the folding-node chopper). With the present OTA the same samples give 4.7 to 11.0 uV at 49.5% and 50.5%.
-     - Own row offset_duty (offset bench at 49.5% and 50.5%, two samples at typical). The ten-sample run at every corner is on the pending list.
+     - The datasheet requires a CLK duty of 50 ±0.5% at the pin, and the offset budget carries the 12 uV that this allows. The offset bench takes the duty as a parameter. Two mismatch samples at tt_27C_1v80 gave 52 to 138 uV at 45% and 55% duty, against 7 to 39 uV at 50%, which confirms the case (first-cut OTA, with its boosters still behind the folding-node chopper). With the present OTA the same samples give 0.6 to 11.0 uV at 49.5% and 50.5% (core extracted).
+     - Own row offset_duty (offset bench at 49.5% and 50.5%, two samples at typical). The ten-sample run at every corner is recorded in the README (0.43 to 20.2 uV, core extracted).
    * - D2
      - The sequencing table let ck run during reset with rdy low, while the text cleared the synchroniser. A CMFB that relied on p1/p2 toggling under rst would start with the wrong charge.
      - Minor
@@ -100,7 +100,7 @@ After the first cut had landed, its netlists, full-scale waveforms at the three 
    * - F1
      - The offset current at the trim condition had a sigma of 335 nA over 100 samples, and the ±15 codes of 51 nA covered only 2.3 sigma. A 3-sigma part kept about 0.23 uA untrimmed, 50 to 70 mV of ripple.
      - Serious
-     - The LSB is about 100 nA (seven LSB diodes on a new reference), so ±15 codes span 4.9 sigma. The pair carries about 80% of the variance and is fixed by the drawn core; twice the length in the sinks and sources would cut the sigma by only 10%.
+     - The LSB is about 100 nA (seven LSB diodes on a new reference), so ±15 codes span 4.4 sigma. The pair carries about 80% of the variance and is fixed by the drawn core; twice the length in the sinks and sources would cut the sigma by only 10%.
      - Record of 100 samples of the block-level offset current at tt_27C_1v80, extracted (README, Records); ``trim`` bench, row ripple.
    * - F2
      - The DAC step followed the near-PTAT unit current while the offset current follows the pair's gm, so about a fifth of the trimmed current came back at each temperature end. A 3.5-sigma part would keep about 58 mV of ripple.
@@ -172,3 +172,28 @@ After the first cut had landed, its netlists, full-scale waveforms at the three 
      - Minor
      - The gain against bridge arm resistance is taken from transistor runs (datasheet). The model is later work.
      - ``amp`` bench with the arm swept at ss_n40C_1v62.
+   * - C1
+     - The pair sits in moderate inversion, so its gm goes about as R^-0.7 while the new step goes as 1/R. Estimated by hand: 5.8% of drift at fast devices with high resistors (measured 5.8%), and 8 to 9.5% at slow devices with low resistors, -40 C and 1.62 V, which would leave a 3.5-sigma part about 50 mV.
+     - Serious
+     - That crossing was measured rather than changed: the drift there is 2.8% over 10 seeds, about 28 mV for the 3.5-sigma part (note on the trim range and tracking), and the trim bench was run there.
+     - ``trim`` bench with 10 samples at ss_n40C_1v62_rclow and ff_85C_1v98_rchigh (README, Records).
+   * - C2
+     - The plan's text had the reference current leave through the PMOS LSB diodes, which can only source current.
+     - Minor
+     - None needed. The netlist sinks the reference in an NMOS diode and mirrors it into the LSB diodes, and that mirror's mismatch is inside the measured step spread (86.0 to 110.5 nA over 100 samples).
+     - Record of 100 samples at tt_27C_1v80 (README, Records).
+   * - C3
+     - The gain now depends on the bridge arm resistance, about 0.04 dB per kOhm.
+     - Minor
+     - The datasheet supports arms of 0 to 5 kOhm, and an own row holds the gain with 5 kOhm arms at the slow corner.
+     - Row gain_bridge, ``amp`` bench at ss_n40C_1v62 with 5 kOhm arms (39.69 dB, extracted).
+   * - C4
+     - The feedback resistor's own capacitance lengthens R·Cfb from 55 to about 60 ns at 0.35 um width, and to about 105 ns at 1 um.
+     - Minor
+     - None needed. The kit's high_po model carries that capacitance in every run, and the width is fixed at 0.35 um in ``scripts/caps_netlist.py``.
+     - Rows gain, gain_margin and gain_mismatch.
+   * - C5
+     - Coupling from the feedback chopper's outputs into the virtual grounds bypasses the new resistor, 1% of gain per fF.
+     - Minor
+     - The core's own row measures exactly that coupling (bp to vgp, bn to vgn), now held to 0.3 fF. The estimated 0.5 fF of routing outside the core stays in every simulation.
+     - Row cfb_coupling in ``signoff/core.toml`` (0 fF, extracted).

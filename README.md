@@ -17,40 +17,47 @@ ratchop is a chopper-stabilized capacitively coupled instrumentation amplifier f
 
 ## Results
 
-First cut, schematic with estimated wire loads, no layout yet. Rows still unmet, and every part not built yet, are listed in `signoff/pending`. A datasheet with the operating conditions and curves is in `doc/datasheet.md`.
+The input pair and the three choppers are drawn as one common-centroid block, `core` (`layout/core.py`), which is clean in DRC, matched in LVS and simulated as extracted with capacitance (`signoff run signoff/core.toml`, SIGNOFF PASS, 104 x 49 um). Every figure below comes from the whole circuit with that extracted core and the other blocks as schematics with estimated wire loads. Rows still unmet, and every part not built yet, are listed in `signoff/pending`. A datasheet with the operating conditions and curves is in `doc/datasheet.md`.
 
 | Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|---|
-| function_typical: output, 4 mV 1 kHz from enable | 377.6 to 423.7 mV | 388.7 mV | | |
-| function: the same at every corner | 377.6 to 423.7 mV | 388.7 mV | 383.5 mV | 390.4 mV |
-| gain at 1 kHz, 2 mV | 39.5 to 40.5 dB | 39.75 dB | 39.64 dB | 39.79 dB |
-| noise, 10 Hz to 1 kHz (estimate from .noise) | at most 40 nV/rtHz | 23.5 | 22.4 | 26.3 |
-| offset, untrimmed, 10 samples | at most 50 uV | 0.2 to 2.2 uV | 0.2 to 2.4 uV | 0.4 to 3.2 uV |
-| ripple_pretrim, 10 samples (stretch, no limit) | | 17 to 125 mV | 23 to 106 mV | 21 to 149 mV |
-| ripple after trim, 10 samples | at most 50 mV | 1.8 to 11.9 mV | 5.6 to 29.0 mV | 2.5 to 26.0 mV |
-| startup, enable to 0.1% | at most 100 us | 57.5 to 61.5 us | 57.5 to 61.5 us | 47.5 to 51.5 us |
-| supply current | at most 200 uA | 89.1 uA | | |
-| powerdown current | at most 1 uA | | | 0.163 uA |
-| phase_margin, held phase | at least 55 deg | 73.9 deg | 76.4 deg | 70.1 deg |
-| bias_startup, EN step and supply ramp | at most 10 us | 4.5 us | 5.5 us | 4.0 us |
-| startup_ripple, 100 us after enable (own row) | at most 50 mV | 11.3 mV | 15.3 mV | 11.1 mV |
-| clk_dead_q, clk_dead_p (own rows) | 10 to 30 ns | 16.1, 16.1 ns | 22.9, 23.0 ns | 12.9, 12.9 ns |
-| clk_overlap_f, clk_overlap_f_max (own rows) | 1 to 3 ns | 1.65 ns | 2.27 to 2.28 ns | 1.33 to 1.34 ns |
-| clk_reset, CHin gate droop in reset (own row) | at most 0.18 V | 57 uV | 57 uV | 66 uV |
-| offset_duty, CLK duty 49.5% and 50.5%, 2 samples (own row) | at most 50 uV | 4.7 to 11.0 uV | | |
-| offset_hot, 3 samples (own row) | at most 50 uV | | | 0.8 to 1.5 uV |
+| function_typical: output, 4 mV 1 kHz from enable | 377.6 to 423.7 mV | 397.4 mV | | |
+| function: the same at every corner | 377.6 to 423.7 mV | 397.4 mV | 394.1 mV | 397.2 mV |
+| gain at 1 kHz, 2 mV | 39.5 to 40.5 dB | 39.94 dB | 39.87 dB | 39.94 dB |
+| gain_margin (own row) | 39.7 to 40.3 dB | 39.94 dB | 39.87 dB | 39.94 dB |
+| gain_mismatch, 3 samples (own row) | 39.7 to 40.3 dB | | 39.87 dB | |
+| gain_bridge, 5 kOhm arms (own row) | 39.5 to 40.5 dB | | 39.69 dB | |
+| noise, 10 Hz to 1 kHz (estimate from .noise) | at most 40 nV/rtHz | 23.9 | 22.8 | 26.8 |
+| offset, untrimmed, 10 samples | at most 50 uV | 0.02 to 1.47 uV | 0.01 to 1.25 uV | 0.02 to 1.37 uV |
+| ripple_pretrim, 10 samples (stretch, no limit) | | 7 to 160 mV | 13 to 130 mV | 9 to 183 mV |
+| ripple after trim, 10 samples | at most 50 mV | 2.9 to 12.3 mV | 1.6 to 15.2 mV | 5.6 to 14.8 mV |
+| startup, enable to 0.1% | at most 100 us | 57.5 to 61.5 us | 67.5 to 81.5 us | 67.5 to 77.5 us |
+| supply current | at most 200 uA | 90.3 uA | | |
+| powerdown current | at most 1 uA | | | 0.164 uA |
+| phase_margin, held phase | at least 55 deg | 73.6 deg | 76.0 deg | 70.2 deg |
+| bias_startup, EN step and supply ramp | at most 10 us | 4.5 us | 5.5 us | 3.9 us |
+| startup_ripple, 100 us after enable (own row) | at most 50 mV | 6.5 mV | 4.7 mV | 7.1 mV |
+| clk_dead_q, clk_dead_p (own rows) | 10 to 30 ns | 16.0, 16.0 ns | 22.7, 22.7 ns | 12.8, 12.8 ns |
+| clk_overlap_f, clk_overlap_f_max (own rows) | 1 to 3 ns | 1.77 ns | 2.33 ns | 1.47 ns |
+| clk_reset, CHin gate droop in reset (own row) | at most 0.18 V | 0.30 mV | 0.29 mV | 0.32 mV |
+| offset_duty, CLK duty 49.5% and 50.5%, 2 samples (own row) | at most 50 uV | 0.6 to 11.0 uV | | |
+| offset_hot, 3 samples (own row) | at most 50 uV | | | 0.05 to 1.37 uV |
+| ctrl_ck_stopped_high, ck after EN falls with CLK high (own row) | at most 0.18 V | 13 nV | 15 nV | 106 nV |
+| cfb_coupling, core alone (`signoff/core.toml`) | at most 0.3 fF | 0 fF | 0 fF | 0 fF |
 | model, cmrr, logic_bench, logic_reset, flow rows | | not built, see `signoff/pending` | | |
 
-All figures are from the schematic, in the run `signoff run signoff/ratchop.toml` of this commit on this machine (SIGNOFF OPEN, 16.5 minutes on 8 cores). Both planted faults were caught in that run: `clkgen_no_reset_hold` by clk_reset and `ota_boost_behind_chopper` by offset_hot.
+All figures of `signoff/ratchop.toml` are from the run `signoff run signoff/ratchop.toml` of this commit on this machine (SIGNOFF OPEN, only the pending rows failing), except gain_bridge, which was added after it and comes from `signoff sim signoff/ratchop.toml amp --corner ss_n40C_1v62 --at rarm=5000`. signoff labels the rows "met on the schematic" because the blocks other than the core have no layout. The three planted faults were caught: `clkgen_no_reset_hold` by clk_reset, `ota_boost_behind_chopper` by offset_hot, and `core_cross_swapped` by LVS in `signoff/core.toml`.
 
 ## Use
 
 ```
-make          # build the logic netlist, then run the whole circuit at tt_27C_1v80 and print gain and output amplitude
-make test     # the test command: build, then the unit tests
+make            # build the logic netlist and the core's GDS, then run the whole circuit at tt_27C_1v80 and print gain and output amplitude
+make test       # the test command: build, then the unit tests
+make layout     # draw the core, build/layout/core.gds
+make crossings  # the block benches and the start-up at every crossing of the ranges (records, about 90 CPU minutes)
 ```
 
-The project needs the sign-off tool `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/ratchop.toml` runs every bench at every corner and judges the figures against the specification. Its last line is its verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that all that failed is on the pending list. `.ci/run` installs what the tests use, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints the pending list.
+The project needs the sign-off tool `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/ratchop.toml` runs every bench at every corner and judges the figures against the specification, and `signoff run signoff/core.toml` checks the drawn core (DRC, LVS, extraction and its own row). The last line of each is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that all that failed is on the pending list. `.ci/run` installs what the tests use, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints the pending list.
 
 ## Pins
 
@@ -71,46 +78,79 @@ The project needs the sign-off tool `signoff`, which is installed on the machine
 | high | low | 0 | 1 | low | bias starting, nodes held |
 | high | high | 0 | falls on the first rising CLK edge after EN and rdy are captured on a falling edge | running | amplifying |
 
-rdy is the bias block's ready flag. The capture flip-flop and the release flip-flop are cleared asynchronously while EN or rdy is low, so a short EN pulse, a stopped clock during disable, or power-up with EN tied high all give a full reset. ck stays low until EN and rdy are captured, and the CMFB capacitors take their working charge from static switches under rst, with p1/p2 not toggling.
+rdy is the bias block's ready flag. The capture flip-flop, the release flip-flop and the clock-gate latch are cleared asynchronously while EN or rdy is low, so a short EN pulse, a stopped clock during disable, or power-up with EN tied high all give a full reset. ck stays low until EN and rdy are captured, and the CMFB capacitors take their working charge from static switches under rst, with p1/p2 not toggling.
 
 While rst is high, all four input-chopper gates are on, the virtual grounds sit at vgcm, the outputs are shorted to VDD/2, and the CMFB holds its charge. At release the virtual-ground reset opens first and the input chopper resumes one dead time later, so the input enters as an ordinary closed-loop step.
 
 Two requirements on the user follow from the design:
 
 - CLK must run while EN is high. With the choppers frozen, an input of 1 mV integrates to the rails within about 1 ms (an estimate from the design review's hand analysis, not simulated).
-- The CLK duty must be 50 ±0.5%. An OTA offset ahead of the folding-node chopper leaves (2D-1) of itself at the output. For the budget's 3-sigma OTA offset of 0.96 mV, each 1% of duty error costs about 23 uV at the input (hand analysis). On the schematic, the row offset_duty gives 4.7 to 11.0 uV at 49.5% and 50.5% duty for two samples at tt_27C_1v80 (sign-off run of the results table).
+- The CLK duty must be 50 ±0.5%. An OTA offset ahead of the folding-node chopper leaves (2D-1) of itself at the output. For the budget's 3-sigma OTA offset of 0.96 mV, each 1% of duty error costs about 23 uV at the input (hand analysis). The row offset_duty gives 0.6 to 11.0 uV at 49.5% and 50.5% duty for two samples at tt_27C_1v80 (sign-off run of the results table), and the ten-sample record at every corner is below.
 
 ## Trim
 
 The production trim shorts the inputs, takes the output ripple at the chopping frequency for each code on a ripple model, and sets the code that minimises it (`ratchop/trim.py`). The `trim` bench runs that procedure for each mismatch sample. It measures the OTA offset current and the DAC step on transistors at tt_27C_1v80 with the kit's typical mismatch section and the sample's seed, chooses the code, and confirms it with one whole-circuit run at the corner.
 
+The DAC step is about 100 nA, so the 15 codes of either sign span ±1.5 uA, 4.4 sigma of the offset current (record below). Its reference is I_U/5 + (4/5)·Vgs/R with a high_po resistor of the beta multiplier's type, so the step goes as 1/R like the input pair's gm and follows the offset current over temperature. The drift of the step against the offset current, and the ripple that it leaves on a 3.5-sigma part, are in the design note on the trim range and tracking.
+
 ## Records
 
-Runs too long or too rare for CI are configured in `records/ratchop_records.toml` and recorded here, failures too.
+Runs too long or too rare for CI are configured in `records/ratchop_records.toml` and `records/crossings.toml` and recorded here, failures too. All were made with the core extracted and the other blocks as schematics, on the netlists of this commit.
 
 | Run | Corner | Result |
 |---|---|---|
-| `signoff sim records/ratchop_records.toml ramp` (whole circuit, supply ramp 0 to 1.62 V in 100 us, EN tied high, clock from 112.5 us, 4 mV DC input), schematic, netlists of this commit | ss_n40C_1v62 | rst still high at the end of the ramp, rdy at 50 us, rst released at 122.5 us on the first rising CLK edge after capture, output 383.6 mV (average over 400 to 450 us), chopping-period averages within 0.1% of final from the period ending at 172.5 us |
+| `signoff sim records/ratchop_records.toml ramp` (whole circuit, supply ramp 0 to 1.62 V in 100 us, EN tied high, clock from 112.5 us, 4 mV DC input) | ss_n40C_1v62 | rst still high at the end of the ramp, rdy at 50 us, rst released at 122.5 us on the first rising CLK edge after capture, output 394.5 mV (average over 400 to 450 us), chopping-period averages within 0.1% of final from the period ending at 182.5 us |
+| `signoff sim records/ratchop_records.toml trim_block --samples 100` (offset current and DAC step at the trim condition) | tt_27C_1v80 | offset current sigma 334.5 nA, mean -14.5 nA, largest 1031.5 nA (sample 44, 3.1 sigma, code 11); step 98.8 nA on average (86.0 to 110.5 nA), so ±15 codes cover 4.4 sigma (3.9 at the smallest step) |
+| `signoff sim records/ratchop_records.toml offset --samples 10 --at duty=0.495,0.505` | tt_27C_1v80 | untrimmed offset 0.63 to 20.2 uV over 20 runs (limit 50 uV) |
+| the same | ss_n40C_1v62 | 0.47 to 19.4 uV |
+| the same | ff_85C_1v98 | 0.43 to 19.6 uV |
+| `signoff sim records/crossings.toml trim --samples 10` (code chosen at tt_27C_1v80, ripple after trim at the crossing) | ss_n40C_1v62_rclow | TRIMLO |
+| the same | ff_85C_1v98_rchigh | TRIMHI |
+
+### Crossings
+
+`make crossings` runs the clock generator's and the bias's own benches, the held-phase stability bench (OTA, CMFB and feedback network) and the whole circuit's start-up bench at every crossing of the ranges that `records/crossings.toml` defines: slow and fast devices each at -40 and 85 C and at 1.62 and 1.98 V, the skewed sf and fs corners at 27 C and 1.8 V, and the passives against the transistors (slow devices with resistors and capacitors low at -40 C and 1.62 V, fast devices with them high at 85 C and 1.98 V). The limits are those of the rows of the same figures.
+
+| Crossing | start-up (us) | ripple 100 us after EN (mV) | phase margin (deg) | dead time q (ns) | overlap f (ns) | bias start-up (us) |
+|---|---|---|---|---|---|---|
+| limit | at most 100 | at most 50 | at least 55 | 10 to 30 | 1 to 3 | at most 10 |
+| ss_n40C_1v62 | 67.5 | 5.42 | 79 | 22.7 | 2.33 | 5.55 |
+| ss_n40C_1v98 | 61.5 | 6.33 | 74.9 | 12.7 | 1.45 | 5.39 |
+| ss_85C_1v62 | 71.5 | 6.39 | 68.7 | 23.4 | 2.73 | 3.9 |
+| ss_85C_1v98 | 67.5 | 6.87 | 71.8 | 15.6 | 1.93 | 3.78 |
+| ff_n40C_1v62 | 71.5 | 5.94 | 71.8 | 18.6 | 1.8 to 1.81 | 5.62 |
+| ff_n40C_1v98 | 71.5 | 6.27 | 74.3 | 10.6 | 1.13 | 5.49 |
+| ff_85C_1v62 | 81.5 | 6.26 | 66.7 | 19.1 | 2.07 | 3.99 |
+| ff_85C_1v98 | 87.5 | 6.99 | 67.6 | 12.8 | 1.47 | 3.89 |
+| sf_27C_1v80 | 71.5 | 6.23 | 73.3 | 16.8 | 1.77 | 4.68 |
+| fs_27C_1v80 | 67.5 | 6.73 | 73.9 | 15.3 | 1.79 | 4.38 |
+| ss_n40C_1v62_rclow | 61.5 | 7.05 | 81.2 | 22.7 | 2.33 | 5.65 |
+| ff_85C_1v98_rchigh | 97.5 | 6.89 | 64.9 | 12.8 | 1.47 | 3.84 |
+
+Every crossing meets every limit. The thinnest margins are the start-up at fast devices, 85 C and 1.98 V (87.5 us with typical passives and 97.5 us with resistors and capacitors high) and the dead time at fast devices, -40 C and 1.98 V (10.6 ns). The start-up tail is described in the datasheet's known limits.
 
 ## Run time
 
-Measured on this machine (8 cores), with every run using Gear integration and trtol=3:
+Measured on this machine (8 cores), with every run using Gear integration and a 50 ns step bound:
 
 | Run | Wall time |
 |---|---|
-| one whole-circuit run of 1.2 ms (`signoff sim signoff/ratchop.toml fullscale --corner tt_27C_1v80`, one thread) | 2 min 52 s |
-| `signoff run signoff/ratchop.toml`, all benches, corners, samples and faults | 16 min 30 s |
-| `.ci/run` on a clean clone with an empty HOME | 16 min 22 s |
+| one whole-circuit run of 1.2 ms (`signoff sim` of the `fullscale` deck at tt_27C_1v80, one thread, with other runs on the machine) | 4 min 36 s, against 3 min 53 s with the former 200 ns bound in the same conditions |
+| `signoff run signoff/core.toml` | 8 s |
+| `signoff run signoff/ratchop.toml`, all benches, corners, samples and faults, with the crossings running beside it | 25 min 8 s |
+| `.ci/run` on a clean clone with an empty HOME | CITIME |
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `netlist/` | one hand-written subcircuit a block, and the top `ratchop.sp`; `caps.sp` is written by `scripts/caps_netlist.py` |
+| `netlist/` | one hand-written subcircuit a block, the drawn core's schematic `core.sp`, and the top `ratchop.sp`; `caps.sp` is written by `scripts/caps_netlist.py` |
+| `layout/` | `core.py`, the klayout.db script that draws the core (`make layout`) |
 | `rtl/` | the sequencing logic in SystemVerilog, synthesised to sky130_fd_sc_hd by `scripts/synth_ctrl.tcl` and turned into a transistor netlist by `scripts/ctrl_spice.py` |
-| `bench/` | ngspice decks; `harness.sp` is the shared fixture (bridge 500 Ohm a side, clock through 100 Ohm with 2 ns edges, 5 pF loads) |
+| `bench/` | ngspice decks; `harness.sp` is the shared fixture (bridge arms of 500 Ohm unless `rarm` is set, clock through 100 Ohm with 2 ns edges, 5 pF loads) |
 | `ratchop/` | measurement, trim and post-processing code |
-| `signoff/` | the sign-off configuration, the copied limits and the pending list |
-| `records/` | a configuration for runs recorded outside CI |
+| `signoff/` | the sign-off configurations of the macro and of the drawn core, the copied limits and the pending list |
+| `records/` | configurations for runs recorded outside CI, the crossings among them |
+| `scripts/` | netlist writers, the crossings runner and the plot scripts |
 | `tests/` | unit tests, test cases and planted faults |
-| `doc/` | the design review table and notes on design failures |
+| `doc/` | the datasheet, the design review table and notes on design failures |

@@ -2,7 +2,7 @@
 
 ratchop amplifies a resistive bridge by 40 dB for a microcontroller's ADC. The bridge is chopped at 100 kHz ahead of the 10 pF input capacitors, the folded-cascode OTA demodulates at its folding nodes, and the output is chopped again ahead of the 100 fF feedback capacitors, so the gain is the MIM ratio of 100. A static 5-bit current DAC at the folding nodes cancels the OTA offset current, so the trim holds from the first clock edge after enable and the macro can be duty-cycled.
 
-All figures below are from the schematic with estimated wire loads. No layout has been extracted yet. Each figure names the run that made it.
+The input pair and the three choppers form one drawn block, the core, laid out in a common-centroid pattern (`layout/core.py`). Every figure below is from the whole circuit with that core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. Each figure names the run that made it.
 
 ## Operating conditions
 
@@ -21,23 +21,26 @@ CLK must run while EN is high. With the choppers frozen, a 1 mV input drives the
 
 ## Characteristics
 
-Schematic figures from `signoff run signoff/ratchop.toml` on this machine, at the three corners of the specification. The rows of output amplitude, gain, noise, phase margin and supply current, and the start-up at ss_n40C_1v62, come from `signoff sim` runs of those benches after the feedback resistors went into `caps`. Mismatch rows give the range over the fixed-seed samples.
+Figures from `signoff run signoff/ratchop.toml` on this machine, at the three corners of the specification, core extracted. Mismatch rows give the range over the fixed-seed samples.
 
 | Parameter | Conditions | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | Limit |
 |---|---|---|---|---|---|
-| Output amplitude | 4 mV, 1 kHz, from enable | 397.6 mV | 394.3 mV | 397.4 mV | 377.6 to 423.7 mV |
-| Gain | 2 mV, 1 kHz, 500 Ohm arms | 39.95 dB | 39.88 dB | 39.94 dB | 39.5 to 40.5 dB |
-| Input noise | 10 Hz to 1 kHz, estimate from .noise | 23.5 nV/rtHz | 22.4 nV/rtHz | 26.4 nV/rtHz | 40 nV/rtHz max |
-| Offset, untrimmed | 10 samples | 0.2 to 2.2 uV | 0.2 to 2.4 uV | 0.4 to 3.2 uV | 50 uV max |
-| Offset, untrimmed | CLK duty 49.5% and 50.5%, 2 samples | 4.7 to 11.0 uV | | | 50 uV max |
-| Output ripple before trim | 10 samples, peak-to-peak differential | 17 to 125 mV | 23 to 106 mV | 21 to 149 mV | |
-| Output ripple after trim | 10 samples, code chosen at tt_27C_1v80 | 1.8 to 11.9 mV | 5.6 to 29.0 mV | 2.5 to 26.0 mV | 50 mV max |
-| Start-up | enable to 0.1% of final, ±4 mV DC | 57.5 to 61.5 us | 67.5 to 71.5 us | 47.5 to 51.5 us | 100 us max |
-| Ripple 100 us after enable | 4 mV DC | 11.3 mV | 4.2 mV | 11.1 mV | |
-| Supply current | enabled | 89.1 uA | | | 200 uA max |
-| Power-down current | EN low, clock running | | | 0.163 uA | 1 uA max |
-| Phase margin | held phase, worst of differential and common mode | 74.1 deg | 76.5 deg | 70.4 deg | 55 deg min |
-| Bias start-up | EN step and supply ramp | 4.5 us | 5.5 us | 4.0 us | 10 us max |
+| Output amplitude | 4 mV, 1 kHz, from enable | 397.4 mV | 394.1 mV | 397.2 mV | 377.6 to 423.7 mV |
+| Gain | 2 mV, 1 kHz, 500 Ohm arms | 39.94 dB | 39.87 dB | 39.94 dB | 39.5 to 40.5 dB |
+| Gain | the same, 3 samples | | 39.87 dB | | 39.7 to 40.3 dB (own row) |
+| Input noise | 10 Hz to 1 kHz, estimate from .noise | 23.9 nV/rtHz | 22.8 nV/rtHz | 26.8 nV/rtHz | 40 nV/rtHz max |
+| Offset, untrimmed | 10 samples | 0.02 to 1.47 uV | 0.01 to 1.25 uV | 0.02 to 1.37 uV | 50 uV max |
+| Offset, untrimmed | CLK duty 49.5% and 50.5%, 2 samples | 0.6 to 11.0 uV | | | 50 uV max |
+| Output ripple before trim | 10 samples, peak-to-peak differential | 7 to 160 mV | 13 to 130 mV | 9 to 183 mV | |
+| Output ripple after trim | 10 samples, code chosen at tt_27C_1v80 | 2.9 to 12.3 mV | 1.6 to 15.2 mV | 5.6 to 14.8 mV | 50 mV max |
+| Start-up | enable to 0.1% of final, ±4 mV DC | 57.5 to 61.5 us | 67.5 to 81.5 us | 67.5 to 77.5 us | 100 us max |
+| Ripple 100 us after enable | 4 mV DC | 6.5 mV | 4.7 mV | 7.1 mV | 50 mV max |
+| Supply current | enabled | 90.3 uA | | | 200 uA max |
+| Power-down current | EN low, clock running | | | 0.164 uA | 1 uA max |
+| Phase margin | held phase, worst of differential and common mode | 73.6 deg | 76.0 deg | 70.2 deg | 55 deg min |
+| Bias start-up | EN step and supply ramp | 4.5 us | 5.5 us | 3.9 us | 10 us max |
+
+The offset at the CLK duty limits over ten samples at every corner, the trim at the crossings of the passives, and every other crossing of the ranges are in the README's records.
 
 ## Gain against bridge resistance
 
@@ -47,7 +50,9 @@ At every edge of the input chopper the charge of Cin flows through the bridge ar
 |---|---|---|---|---|---|
 | Gain at ss_n40C_1v62 | 39.88 dB | 39.86 dB | 39.82 dB | 39.69 dB | 39.49 dB |
 
-The gain row (39.5 to 40.5 dB) holds for arms up to 5 kOhm, and 10 kOhm misses it by 0.01 dB. By the same slope, a lower arm raises the gain by at most 0.02 dB above the 500 Ohm figures. The figures are from the `amp` bench with `--at rarm`, schematic, one run each. The 1 kOhm run lost one clock period to the logic upset described in the design notes, so its gain is a sine fit to the period averages from 0.4 to 1.2 ms. The bench printed 39.64 dB for it.
+The gain row (39.5 to 40.5 dB) holds for arms up to 5 kOhm, and 10 kOhm misses it by 0.01 dB. By the same slope, a lower arm raises the gain by at most 0.02 dB above the 500 Ohm figures. The figures are from the `amp` bench with `--at rarm`, with the core as schematic, one run each (its extraction adds no coupling across Cfb). The 1 kOhm run lost one clock period to the logic upset described in the design notes, so its gain is a sine fit to the period averages from 0.4 to 1.2 ms. With the core extracted, the own row gain_bridge gives 39.69 dB at 5 kOhm (`signoff sim signoff/ratchop.toml amp --corner ss_n40C_1v62 --at rarm=5000`).
+
+The supported arm range is therefore 0 to 5 kOhm.
 
 ## Curves
 
@@ -55,12 +60,17 @@ The gain row (39.5 to 40.5 dB) holds for arms up to 5 kOhm, and 10 kOhm misses i
 
 ![Start-up from enable](plots/startup.png)
 
-Both curves are from the tt_27C_1v80 runs of the `fullscale` and `startup` benches in the same sign-off run, drawn by `scripts/plots.py`.
+Both curves are from the tt_27C_1v80 runs of the `fullscale` and `startup` benches in the same sign-off run, core extracted, drawn by `scripts/plots.py`.
+
+![Layout of the core](plots/core_layout.png)
+
+The core is 104 x 49 um. The input pair is the row of 50 fingers at the top, a dummy at each end and the two devices in an ABBA pattern, in its own n-well tied to the tail. The switch row below holds the input, folding-node and feedback choppers, each quad drawn as two equal segments. The picture is drawn from the GDS of `make layout` by `scripts/plot_layout.py`, with the drawn layers only.
 
 ## Blocks
 
 | Block | Ports | Content |
 |---|---|---|
+| core | inp inn ap an vgp vgn tail jp jn sp sn tp tn up un ga gb gp gn outp outn bp bn q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd vss | drawn block holding chop_in, inpair, chop_fold and chop_fb |
 | chop_in | inp inn ap an q1 q1b q2 q2b vdd vss | input chopper, four LVT transmission gates |
 | caps | ap an bp bn vgp vgn outp outn vss | Cin (100 MIM units), Cfb (1 unit) fed through 550 kOhm, output MIM load |
 | vgbias | vgp vgn rst pd vbp vdd vss | Rb of 12.5 MOhm per side to vgcm, reset switches, vgcm follower |
@@ -69,7 +79,7 @@ Both curves are from the tt_27C_1v80 runs of the `fullscale` and `startup` bench
 | chop_fold | jp jn sp sn tp tn up un ga gb gp gn f1 f1b f2 f2b vdd vss | folding-node chopper: bottom quad (folding nodes to NMOS cascodes), top quad (PMOS sources to PMOS cascodes), gate quad (boosters to NMOS cascode gates) |
 | chop_fb | outp outn bp bn p1 p1b p2 p2b vdd vss | feedback chopper ahead of Cfb |
 | cmfb | outp outn cmc p1 p1b p2 p2b rst pd vbn vdd vss | switched-capacitor common-mode feedback to VDD/2 |
-| trimdac | t0 t1 t2 t3 t4 jp jn pd vbp vdd vss | 5-bit sign-magnitude current DAC at the folding nodes |
+| trimdac | t0 t1 t2 t3 t4 jp jn pd vbp vdd vss | 5-bit sign-magnitude current DAC at the folding nodes, LSB about 100 nA, reference I_U/5 + (4/5)·Vgs/R |
 | bias | pd rdy vbp vbn vcp vcn vdd vss | self-biased beta multiplier with start-up and ready flag |
 | clkgen | ck rst q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd vss | break-before-make q and p sets, overlapping f set, reset hold |
 | ratchop_ctrl | clk en rdy ck pd rst | sequencing logic, synthesised to sky130_fd_sc_hd |
@@ -80,10 +90,12 @@ Every current source of the OTA sits ahead of a chopper quad. The cascode booste
 
 The code is chosen once in production with the inputs shorted. For each of the 31 codes the output ripple at the chopping frequency is taken from the ripple model, and the code of least ripple is set on TRIM0..TRIM4 (sign-magnitude, TRIM4 the sign). The `trim` bench runs this procedure for each mismatch sample at tt_27C_1v80, with the OTA offset current and the DAC step measured on transistors, and confirms the code with a whole-circuit run at each corner.
 
+The DAC step is about 100 nA, and its reference goes as 1/R like the input pair's gm, so the step follows the offset current over temperature. Over 100 samples at tt_27C_1v80 the offset current has a sigma of 334.5 nA and the ±15 codes cover 4.4 sigma (record in the README).
+
 ## Known limits
 
-- The NMOS sinks keep only about 45 mV above saturation at ff_85C_1v98 in the held phase, against 155 mV at tt_27C_1v80 (`stability` bench, sat_margin_mv, schematic, in the sign-off run above).
-- The offset at the CLK duty limits runs in CI with two samples at tt_27C_1v80 only. The ten-sample run at every corner is on the pending list.
+- The start-up from enable has a slow tail after the closed-loop settling, with a time constant near 27 us at fast devices and 85 C. It sets the start-up figure there: 77.5 us at ff_85C_1v98 in sign-off, and 87.5 and 97.5 us at the crossings of fast devices, 85 C and 1.98 V with typical and with high passives, against the limit of 100 us (README, records).
+- The NMOS sinks keep only about 45 mV above saturation at ff_85C_1v98 in the held phase, against 155 mV at tt_27C_1v80 (`stability` bench, sat_margin_mv, in the sign-off run above).
 - The noise figure is an estimate from .noise in a held phase, folded over the odd harmonics of the chopping frequency, because ngspice has no periodic noise analysis.
-- The phase margin is not yet shown on an extracted layout, because the core is not drawn yet.
-- In the whole-circuit runs the transistor model of the sequencing logic can lose its state at a clock edge, an effect of the simulator's time steps (design notes). The output then drops for one clock period and the gain figure of that run reads low. No bench checks rst after release yet.
+- In the whole-circuit runs the transistor model of the sequencing logic can take its other state at a clock edge, an effect of the simulator's time steps (design notes). Every transient bounds its step at 50 ns, and every whole-circuit bench fails if rst rises again after its release, so such a run fails instead of printing a low figure.
+- Only the core is drawn. The other blocks are simulated as schematics with estimated wire loads.
