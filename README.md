@@ -104,8 +104,8 @@ Runs too long or too rare for CI are configured in `records/ratchop_records.toml
 | `signoff sim records/ratchop_records.toml offset --samples 10 --at duty=0.495,0.505` | tt_27C_1v80 | untrimmed offset 0.63 to 20.2 uV over 20 runs (limit 50 uV) |
 | the same | ss_n40C_1v62 | 0.47 to 19.4 uV |
 | the same | ff_85C_1v98 | 0.43 to 19.6 uV |
-| `signoff sim records/crossings.toml trim --samples 10` (code chosen at tt_27C_1v80, ripple after trim at the crossing) | ss_n40C_1v62_rclow | TRIMLO |
-| the same | ff_85C_1v98_rchigh | TRIMHI |
+| `signoff sim records/crossings.toml trim --samples 10` (code chosen at tt_27C_1v80, ripple after trim at the crossing) | ss_n40C_1v62_rclow | ripple after trim 2.1 to 11.0 mV (limit 50 mV), codes -7 to 3 |
+| the same | ff_85C_1v98_rchigh | 4.6 to 13.0 mV |
 
 ### Crossings
 
