@@ -80,6 +80,19 @@ xr2p outn rstb vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xr3n cmc rst vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr3p cmc rstb vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* RESET DIVIDER
+* The sinks sit at vbn in reset, some mV off their working gate voltage, so the
+* OTA drives a common-mode current that the 90 kOhm divider alone let lift the
+* outputs by 0.7 V at ff_85C_1v98_rchigh. The sense capacitors kept that at
+* release and the refresh took it out at 0.64 a period, which set the start-up.
+* 20 kOhm halves, on in reset only (about 50 uA), hold it near 40 mV.
+xrdp1 rd1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdp2 rd2 rstb rd1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdrt rd2 vref vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kOhm
+xrdrb vref rd3 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrdn1 rd3 rst rd4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdn2 rd4 pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * POWER-DOWN CLAMP
 xpdc cmc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cmfb

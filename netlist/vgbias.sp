@@ -9,10 +9,23 @@ xrref rr vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=81.4 $ 600 kOhm
 
 * VGCM BUFFER
 * Flipped voltage follower, so vgcm copies rr and sinks the charge that the
-* input chopper pushes onto the virtual grounds at enable.
-xpfvfa pfvf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I_U/2 as above
-xpfvfb fx vbp pfvf vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnfol fx vb vgcm vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xnref
+* input chopper pushes onto the virtual grounds at enable. It sources only its
+* bias current, which charges the 20 pF of input capacitors in reset: four
+* branches of I_U/2 (2 I_U) bring the virtual grounds to vgcm before release.
+* With one branch they were released 170 to 250 mV low at ff_85C_1v98_rchigh
+* and crept back through Rb over some 200 us, which moved the gain by 1 per mille.
+xpfvfa0 pfvf0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I_U/2 as above, each branch
+xpfvfb0 fx vbp pfvf0 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpfvfa1 pfvf1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpfvfb1 fx vbp pfvf1 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpfvfa2 pfvf2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpfvfb2 fx vbp pfvf2 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpfvfa3 pfvf3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpfvfb3 fx vbp pfvf3 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnfol0 fx vb vgcm vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ each matches xnref at I_U/2
+xnfol1 fx vb vgcm vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnfol2 fx vb vgcm vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnfol3 fx vb vgcm vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnshunt vgcm fx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xccomp fx vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
