@@ -45,6 +45,6 @@ Other candidates were tested by one change each at ff_85C_1v98_rchigh, case +4 m
 | ff_85C_1v98 | 67.5 to 77.5 | 57.5 to 61.5 |
 | ff_85C_1v98_rchigh | 87.5 to 97.5 | 67.5 to 71.5 |
 
-Neither change acts on the signal path in operation: the divider is off after release, and the buffer sets only the virtual grounds' DC level through Rb. The `amp` bench at ss_n40C_1v62 gave 39.867 dB both before and after (output 196.96 mV). After the change, the `supply` bench gives 91.8 uA at tt_27C_1v80 and the `powerdown` bench 0.164 uA at ff_85C_1v98 (core extracted). The `stability` bench at ss_n40C_1v62 (schematic) gives a phase margin of 79.0 degrees and a common-mode drift of 0.23 mV between its windows.
+Neither change acts on the signal path in operation: the divider is off after release, and the buffer sets only the virtual grounds' DC level through Rb. The `amp` bench at ss_n40C_1v62 gave 39.867 dB both before and after (output 196.96 mV). After the change, the `supply` bench gives 91.8 uA at tt_27C_1v80 and the `powerdown` bench 0.164 uA at ff_85C_1v98 (core extracted). The `stability` bench at ss_n40C_1v62 (core extracted) gives a phase margin of 79.0 degrees and a common-mode drift of 0.23 mV between its windows.
 
 At ff_85C_1v98_rchigh the figure is now set by the closed-loop step itself: the averages fall by about 0.25 a period from release, so the sixth period after the clock start is still 2 per mille out. A faster step needs a wider closed-loop bandwidth, not a change to the start-up.
