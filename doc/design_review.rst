@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
 Review of the first cut and of the plan for the drawn core
 ----------------------------------------------------------
 
-After the first cut had landed, its netlists, full-scale waveforms at the three corners and trim records of all thirty samples were read against the specification (F1 to F6), and the plan for the drawn core and the model was read by one reviewer who saw the specification, the plan and the landed netlists (S1 to S9, nothing simulated). The new DAC reference and the resistors ahead of the feedback capacitors changed the architecture, so that change was read once more by one reviewer who saw only the specification and the changed plan (C rows). Figures in the last column are from the runs named there; "extracted" means with the drawn core extracted from its layout.
+After the first cut had landed, its netlists, full-scale waveforms at the three corners and trim records of all thirty samples were read against the specification (F1 to F6), and the plan for the drawn core and the model was read by one reviewer who saw the specification, the plan and the landed netlists (S1 to S9, nothing simulated). Running the crossings found one more case (X1). The new DAC reference and the resistors ahead of the feedback capacitors changed the architecture, so that change was read once more by one reviewer who saw only the specification and the changed plan (C rows). Figures in the last column are from the runs named there; "extracted" means with the drawn core extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,11 @@ After the first cut had landed, its netlists, full-scale waveforms at the three 
      - Minor
      - The gain against bridge arm resistance is taken from transistor runs (datasheet). The model is later work.
      - ``amp`` bench with the arm swept at ss_n40C_1v62.
+   * - X1
+     - At the crossing of fast devices with high passives, 85 C and 1.98 V, the start-up took 97.5 us of the 100 us allowed. The output common mode was left 0.69 V high at release and the virtual grounds up to 250 mV below vgcm, and both crept back over tens of microseconds.
+     - Serious
+     - A second VDD/2 divider in the CMFB, on in reset only, holds the outputs near VDD/2, and the vgcm buffer has four branches, so both common modes are in place at release (note on the slow start-up tail).
+     - Own row startup_rchigh in ``signoff/crossings.toml``; ``startup`` bench at every crossing (README, Records).
    * - C1
      - The pair sits in moderate inversion, so its gm goes about as R^-0.7 while the new step goes as 1/R. Estimated by hand: 5.8% of drift at fast devices with high resistors (measured 5.8%), and 8 to 9.5% at slow devices with low resistors, -40 C and 1.62 V, which would leave a 3.5-sigma part about 50 mV.
      - Serious

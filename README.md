@@ -57,7 +57,7 @@ make layout     # draw the core, build/layout/core.gds
 make crossings  # the block benches and the start-up at every crossing of the ranges (records, about 90 CPU minutes)
 ```
 
-The project needs the sign-off tool `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/ratchop.toml` runs every bench at every corner and judges the figures against the specification, and `signoff run signoff/core.toml` checks the drawn core (DRC, LVS, extraction and its own row). The last line of each is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that all that failed is on the pending list. `.ci/run` installs what the tests use, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints the pending list.
+The project needs the sign-off tool `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/ratchop.toml` runs every bench at every corner and judges the figures against the specification, `signoff run signoff/core.toml` checks the drawn core (DRC, LVS, extraction and its own row), and `signoff run signoff/crossings.toml` holds the crossing of the ranges that is kept as a row. The last line of each is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that all that failed is on the pending list. `.ci/run` installs what the tests use, runs `make test`, runs `signoff run` on each configuration in `signoff/` side by side, and prints the pending list.
 
 ## Pins
 

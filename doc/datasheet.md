@@ -94,7 +94,6 @@ The DAC step is about 100 nA, and its reference goes as 1/R like the input pair'
 
 ## Known limits
 
-- The start-up from enable has a slow tail after the closed-loop settling, with a time constant near 27 us at fast devices and 85 C. It sets the start-up figure there: 77.5 us at ff_85C_1v98 in sign-off, and 87.5 and 97.5 us at the crossings of fast devices, 85 C and 1.98 V with typical and with high passives, against the limit of 100 us (README, records).
 - The NMOS sinks keep only about 45 mV above saturation at ff_85C_1v98 in the held phase, against 155 mV at tt_27C_1v80 (`stability` bench, sat_margin_mv, in the sign-off run above).
 - The noise figure is an estimate from .noise in a held phase, folded over the odd harmonics of the chopping frequency, because ngspice has no periodic noise analysis.
 - In the whole-circuit runs the transistor model of the sequencing logic can take its other state at a clock edge, an effect of the simulator's time steps (design notes). Every transient bounds its step at 50 ns, and every whole-circuit bench fails if rst rises again after its release, so such a run fails instead of printing a low figure.
