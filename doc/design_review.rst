@@ -100,7 +100,7 @@ After the first cut had landed, its netlists, full-scale waveforms at the three 
    * - F1
      - The offset current at the trim condition had a sigma of 335 nA over 100 samples, and the ±15 codes of 51 nA covered only 2.3 sigma. A 3-sigma part kept about 0.23 uA untrimmed, 50 to 70 mV of ripple.
      - Serious
-     - The LSB is about 100 nA (seven LSB diodes on a new reference), so ±15 codes span 4.4 sigma. The pair carries about 80% of the variance and is fixed by the drawn core; twice the length in the sinks and sources would cut the sigma by only 10%.
+     - The LSB is about 100 nA (seven LSB diodes on a new reference), so ±15 codes span 4.5 sigma. The pair carries about 80% of the variance and is fixed by the drawn core; twice the length in the sinks and sources would cut the sigma by only 10%.
      - Record of 100 samples of the block-level offset current at tt_27C_1v80, extracted (README, Records); ``trim`` bench, row ripple.
    * - F2
      - The DAC step followed the near-PTAT unit current while the offset current follows the pair's gm, so about a fifth of the trimmed current came back at each temperature end. A 3.5-sigma part would keep about 58 mV of ripple.
@@ -115,7 +115,7 @@ After the first cut had landed, its netlists, full-scale waveforms at the three 
    * - F4
      - A start-up run at ff, -40 C, 1.62 V reset itself at 272.5 us with EN and rdy steady: a flip-flop of the logic took its other state in the solver.
      - Serious
-     - Every transient bounds its step to 50 ns with Gear, and the whole-circuit posts fail on a second reset pulse, so an upset can never pass as a figure (note on the logic and the time step). The logic netlist carries junction areas and wire loads.
+     - Every transient bounds its step to 50 ns with Gear, every node has a 100 GOhm shunt so that the flip-flops' undriven inner nodes are defined in Newton's method, and the whole-circuit posts fail on a second reset pulse, so an upset can never pass as a figure (note on the logic and the time step). The logic netlist carries junction areas and wire loads.
      - ``startup`` bench at ff_n40C_1v62 and at every crossing (README, Records); every whole-circuit bench in sign-off.
    * - F5
      - The clock-gate latch had no reset, so ck stayed high in power-down when CLK stopped high after EN fell.
@@ -185,7 +185,7 @@ After the first cut had landed, its netlists, full-scale waveforms at the three 
    * - C2
      - The plan's text had the reference current leave through the PMOS LSB diodes, which can only source current.
      - Minor
-     - None needed. The netlist sinks the reference in an NMOS diode and mirrors it into the LSB diodes, and that mirror's mismatch is inside the measured step spread (86.0 to 110.5 nA over 100 samples).
+     - None needed. The netlist sinks the reference in an NMOS diode and mirrors it into the LSB diodes, and that mirror's mismatch is inside the measured step spread (84.0 to 119.0 nA over 100 samples).
      - Record of 100 samples at tt_27C_1v80 (README, Records).
    * - C3
      - The gain now depends on the bridge arm resistance, about 0.04 dB per kOhm.

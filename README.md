@@ -91,7 +91,7 @@ Two requirements on the user follow from the design:
 
 The production trim shorts the inputs, takes the output ripple at the chopping frequency for each code on a ripple model, and sets the code that minimises it (`ratchop/trim.py`). The `trim` bench runs that procedure for each mismatch sample. It measures the OTA offset current and the DAC step on transistors at tt_27C_1v80 with the kit's typical mismatch section and the sample's seed, chooses the code, and confirms it with one whole-circuit run at the corner.
 
-The DAC step is about 100 nA, so the 15 codes of either sign span ±1.5 uA, 4.4 sigma of the offset current (record below). Its reference is I_U/5 + (4/5)·Vgs/R with a high_po resistor of the beta multiplier's type, so the step goes as 1/R like the input pair's gm and follows the offset current over temperature. The drift of the step against the offset current, and the ripple that it leaves on a 3.5-sigma part, are in the design note on the trim range and tracking.
+The DAC step is about 100 nA, so the 15 codes of either sign span ±1.5 uA, 4.5 sigma of the offset current (record below). Its reference is I_U/5 + (4/5)·Vgs/R with a high_po resistor of the beta multiplier's type, so the step goes as 1/R like the input pair's gm and follows the offset current over temperature. The drift of the step against the offset current, and the ripple that it leaves on a 3.5-sigma part, are in the design note on the trim range and tracking.
 
 ## Records
 
@@ -100,7 +100,7 @@ Runs too long or too rare for CI are configured in `records/ratchop_records.toml
 | Run | Corner | Result |
 |---|---|---|
 | `signoff sim records/ratchop_records.toml ramp` (whole circuit, supply ramp 0 to 1.62 V in 100 us, EN tied high, clock from 112.5 us, 4 mV DC input) | ss_n40C_1v62 | rst still high at the end of the ramp, rdy at 50 us, rst released at 122.5 us on the first rising CLK edge after capture, output 394.5 mV (average over 400 to 450 us), chopping-period averages within 0.1% of final from the period ending at 182.5 us |
-| `signoff sim records/ratchop_records.toml trim_block --samples 100` (offset current and DAC step at the trim condition) | tt_27C_1v80 | offset current sigma 334.5 nA, mean -14.5 nA, largest 1031.5 nA (sample 44, 3.1 sigma, code 11); step 98.8 nA on average (86.0 to 110.5 nA), so ±15 codes cover 4.4 sigma (3.9 at the smallest step) |
+| `signoff sim records/ratchop_records.toml trim_block --samples 100` (offset current and DAC step at the trim condition) | tt_27C_1v80 | offset current sigma 340.1 nA, mean 4.8 nA, largest 1140.7 nA (sample 80, 3.4 sigma, code 10); step 101.1 nA on average (84.0 to 119.0 nA), so ±15 codes cover 4.5 sigma (3.7 at the smallest step) |
 | `signoff sim records/ratchop_records.toml offset --samples 10 --at duty=0.495,0.505` | tt_27C_1v80 | untrimmed offset 0.63 to 20.2 uV over 20 runs (limit 50 uV) |
 | the same | ss_n40C_1v62 | 0.47 to 19.4 uV |
 | the same | ff_85C_1v98 | 0.43 to 19.6 uV |
@@ -131,7 +131,7 @@ Every crossing meets every limit. The thinnest margins are the start-up at fast 
 
 ## Run time
 
-Measured on this machine (8 cores), with every run using Gear integration and a 50 ns step bound:
+Measured on this machine (8 cores), with every run using Gear integration, a 50 ns step bound and 100 GOhm node shunts:
 
 | Run | Wall time |
 |---|---|

@@ -90,11 +90,11 @@ Every current source of the OTA sits ahead of a chopper quad. The cascode booste
 
 The code is chosen once in production with the inputs shorted. For each of the 31 codes the output ripple at the chopping frequency is taken from the ripple model, and the code of least ripple is set on TRIM0..TRIM4 (sign-magnitude, TRIM4 the sign). The `trim` bench runs this procedure for each mismatch sample at tt_27C_1v80, with the OTA offset current and the DAC step measured on transistors, and confirms the code with a whole-circuit run at each corner.
 
-The DAC step is about 100 nA, and its reference goes as 1/R like the input pair's gm, so the step follows the offset current over temperature. Over 100 samples at tt_27C_1v80 the offset current has a sigma of 334.5 nA and the ±15 codes cover 4.4 sigma (record in the README).
+The DAC step is about 100 nA, and its reference goes as 1/R like the input pair's gm, so the step follows the offset current over temperature. Over 100 samples at tt_27C_1v80 the offset current has a sigma of 340.1 nA and the ±15 codes cover 4.5 sigma (record in the README).
 
 ## Known limits
 
 - The NMOS sinks keep only about 45 mV above saturation at ff_85C_1v98 in the held phase, against 155 mV at tt_27C_1v80 (`stability` bench, sat_margin_mv, in the sign-off run above).
 - The noise figure is an estimate from .noise in a held phase, folded over the odd harmonics of the chopping frequency, because ngspice has no periodic noise analysis.
-- In the whole-circuit runs the transistor model of the sequencing logic can take its other state at a clock edge, an effect of the simulator's time steps (design notes). Every transient bounds its step at 50 ns, and every whole-circuit bench fails if rst rises again after its release, so such a run fails instead of printing a low figure.
+- In the whole-circuit runs the transistor model of the sequencing logic can take its other state at a clock edge, an effect of the simulator's time steps (design notes). Every transient bounds its step at 50 ns and shunts every node with 100 GOhm, and every whole-circuit bench fails if rst rises again after its release, so such a run fails instead of printing a low figure.
 - Only the core is drawn. The other blocks are simulated as schematics with estimated wire loads.

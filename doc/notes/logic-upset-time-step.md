@@ -22,3 +22,9 @@ Fix, in two parts:
 
 - Every transient bounds its step to 50 ns, 1/200 of the chopping period, so the solver never reaches a clock edge from a step of 200 ns. The failing case and all four start-up cases at ff_n40C_1v62 then ran clean with Gear alone, which is also faster than Gear with trtol=3 (5.7 against 6.8 minutes for the four cases), so trtol=3 was dropped.
 - Because a bound on the step cannot prove that the solver never picks the other state, the reset line is written with every whole-circuit waveform, and the posts of the amp, fullscale, offset and startup benches and the trim confirmation fail when rst rises again after its release. An upset can no longer pass as a figure.
+
+## A third form: the release flip-flop flipping between clock edges
+
+With the start-up fix in place (a different netlist, so every seed draws another part), the `offset` bench at ss_n40C_1v62, mismatch sample 8, failed in sign-off and in the duty record: its post found rst high again at 12.78 us, 0.28 us after the release and 4.7 us before the next clock edge. The reset line jumped from 0 to 1.6 V within one 14 ns step while the clock was steady, so no edge was involved. The kit's flip-flops have inner nodes between series devices that no device drives while the cell holds (in the dfrtp cell these sat at 1.25 V and 0.63 V). Their only conductance to the rest of the circuit is leakage, so a small residual in Newton's method moves them by volts, and the storage node next to them follows.
+
+Fix: every run ties every node to ground through 100 GOhm (`rshunt=1e11` in the sign-off configurations). The failing run, repeated alone over its first 40 us, kept rst low with it and also with gmin at 1e-11, and relapsed at 12.78 us without either. The shunts add under 20 pA a node, well below every bias current and below the power-down limit, and their current noise is about 90 times below that of the 12.5 MOhm bias resistors on the virtual grounds. The posts still fail on a second reset, so a further form of the upset would show as a failed run and not as a figure.
