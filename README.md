@@ -131,7 +131,7 @@ Every crossing meets every limit. The thinnest margins are the start-up at fast 
 
 ## Run time
 
-Measured on this machine (8 cores), with every run using Gear integration, a 50 ns step bound and 100 GOhm node shunts:
+Measured on this machine (8 cores). Every run uses Gear integration with a 50 ns step bound, and the sign-off and CI runs also shunt every node with 100 GOhm (the single-run times below were taken before the shunts):
 
 | Run | Wall time |
 |---|---|
