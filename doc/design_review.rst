@@ -115,7 +115,7 @@ After the first cut had landed, its netlists, full-scale waveforms at the three 
    * - F4
      - A start-up run at ff, -40 C, 1.62 V reset itself at 272.5 us with EN and rdy steady: a flip-flop of the logic took its other state in the solver.
      - Serious
-     - Every transient bounds its step to 50 ns with Gear, every node has a 100 GOhm shunt so that the flip-flops' undriven inner nodes are defined in Newton's method, and the whole-circuit posts fail on a second reset pulse, so an upset can never pass as a figure (note on the logic and the time step). The logic netlist carries junction areas and wire loads.
+     - Every transient bounds its step to 50 ns with Gear, every node has a 100 GOhm shunt so that the flip-flops' undriven inner nodes are defined in Newton's method, and the whole-circuit posts fail on a second reset pulse, so an upset can never pass as a figure (note on the logic and the time step). The logic netlist carries junction areas and wire loads. The upset itself is not removed: one record run still met it, and it stays on the pending list (logic_upset).
      - ``startup`` bench at ff_n40C_1v62 and at every crossing (README, Records); every whole-circuit bench in sign-off.
    * - F5
      - The clock-gate latch had no reset, so ck stayed high in power-down when CLK stopped high after EN fell.
@@ -181,7 +181,7 @@ After the first cut had landed, its netlists, full-scale waveforms at the three 
      - The pair sits in moderate inversion, so its gm goes about as R^-0.7 while the new step goes as 1/R. Estimated by hand: 5.8% of drift at fast devices with high resistors (measured 5.8%), and 8 to 9.5% at slow devices with low resistors, -40 C and 1.62 V, which would leave a 3.5-sigma part about 50 mV.
      - Serious
      - That crossing was measured rather than changed: the drift there is 2.8% over 10 seeds, about 28 mV for the 3.5-sigma part (note on the trim range and tracking), and the trim bench was run there.
-     - ``trim`` bench with 10 samples at ss_n40C_1v62_rclow and ff_85C_1v98_rchigh (README, Records).
+     - ``trim`` bench with 10 samples at ss_n40C_1v62_rclow and ff_85C_1v98_rchigh (README, Records): at most 21.0 and 10.1 mV, with one sample at the first lost to the solver upset of F4.
    * - C2
      - The plan's text had the reference current leave through the PMOS LSB diodes, which can only source current.
      - Minor

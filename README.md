@@ -28,25 +28,26 @@ The input pair and the three choppers are drawn as one common-centroid block, `c
 | gain_mismatch, 3 samples (own row) | 39.7 to 40.3 dB | | 39.87 dB | |
 | gain_bridge, 5 kOhm arms (own row) | 39.5 to 40.5 dB | | 39.69 dB | |
 | noise, 10 Hz to 1 kHz (estimate from .noise) | at most 40 nV/rtHz | 23.9 | 22.8 | 26.8 |
-| offset, untrimmed, 10 samples | at most 50 uV | 0.02 to 1.47 uV | 0.01 to 1.25 uV | 0.02 to 1.37 uV |
-| ripple_pretrim, 10 samples (stretch, no limit) | | 7 to 160 mV | 13 to 130 mV | 9 to 183 mV |
-| ripple after trim, 10 samples | at most 50 mV | 2.9 to 12.3 mV | 1.6 to 15.2 mV | 5.6 to 14.8 mV |
-| startup, enable to 0.1% | at most 100 us | 57.5 to 61.5 us | 67.5 to 81.5 us | 67.5 to 77.5 us |
-| supply current | at most 200 uA | 90.3 uA | | |
-| powerdown current | at most 1 uA | | | 0.164 uA |
+| offset, untrimmed, 10 samples | at most 50 uV | 0.40 to 2.33 uV | 0.39 to 2.05 uV | 0.03 to 2.74 uV |
+| ripple_pretrim, 10 samples (stretch, no limit) | | 4.9 to 129 mV | 4.4 to 112 mV | 4.9 to 152 mV |
+| ripple after trim, 10 samples | at most 50 mV | 0.97 to 10.9 mV | 1.2 to 11.7 mV | 2.8 to 20.2 mV |
+| startup, enable to 0.1% | at most 100 us | 57.5 to 61.5 us | 67.5 to 71.5 us | 47.5 to 51.5 us |
+| supply current | at most 200 uA | 91.8 uA | | |
+| powerdown current | at most 1 uA | | | 0.185 uA |
 | phase_margin, held phase | at least 55 deg | 73.6 deg | 76.0 deg | 70.2 deg |
 | bias_startup, EN step and supply ramp | at most 10 us | 4.5 us | 5.5 us | 3.9 us |
-| startup_ripple, 100 us after enable (own row) | at most 50 mV | 6.5 mV | 4.7 mV | 7.1 mV |
+| startup_ripple, 100 us after enable (own row) | at most 50 mV | 5.9 mV | 4.5 mV | 6.7 mV |
 | clk_dead_q, clk_dead_p (own rows) | 10 to 30 ns | 16.0, 16.0 ns | 22.7, 22.7 ns | 12.8, 12.8 ns |
-| clk_overlap_f, clk_overlap_f_max (own rows) | 1 to 3 ns | 1.77 ns | 2.33 ns | 1.47 ns |
+| clk_overlap_f, clk_overlap_f_max (own rows) | 1 to 3 ns | 1.77 ns | 2.33 to 2.34 ns | 1.46 to 1.47 ns |
 | clk_reset, CHin gate droop in reset (own row) | at most 0.18 V | 0.30 mV | 0.29 mV | 0.32 mV |
-| offset_duty, CLK duty 49.5% and 50.5%, 2 samples (own row) | at most 50 uV | 0.6 to 11.0 uV | | |
-| offset_hot, 3 samples (own row) | at most 50 uV | | | 0.05 to 1.37 uV |
+| offset_duty, CLK duty 49.5% and 50.5%, 2 samples (own row) | at most 50 uV | 1.7 to 8.2 uV | | |
+| offset_hot, 3 samples (own row) | at most 50 uV | | | 0.86 to 2.40 uV |
 | ctrl_ck_stopped_high, ck after EN falls with CLK high (own row) | at most 0.18 V | 13 nV | 15 nV | 106 nV |
 | cfb_coupling, core alone (`signoff/core.toml`) | at most 0.3 fF | 0 fF | 0 fF | 0 fF |
+| startup_rchigh, ff_85C_1v98 with high passives (`signoff/crossings.toml`) | at most 100 us | 71.5 us (at that crossing) | | |
 | model, cmrr, logic_bench, logic_reset, flow rows | | not built, see `signoff/pending` | | |
 
-All figures of `signoff/ratchop.toml` are from the run `signoff run signoff/ratchop.toml` of this commit on this machine (SIGNOFF OPEN, only the pending rows failing), except gain_bridge, which was added after it and comes from `signoff sim signoff/ratchop.toml amp --corner ss_n40C_1v62 --at rarm=5000`. signoff labels the rows "met on the schematic" because the blocks other than the core have no layout. The three planted faults were caught: `clkgen_no_reset_hold` by clk_reset, `ota_boost_behind_chopper` by offset_hot, and `core_cross_swapped` by LVS in `signoff/core.toml`.
+All figures of `signoff/ratchop.toml` are from the run `signoff run signoff/ratchop.toml` of this commit on this machine (SIGNOFF OPEN, only the pending rows failing), except startup_rchigh, which comes from the crossings record below (the same bench, corner and netlists). signoff labels the rows "met on the schematic" because the blocks other than the core have no layout. The three planted faults were caught: `clkgen_no_reset_hold` by clk_reset, `ota_boost_behind_chopper` by offset_hot, and `core_cross_swapped` by LVS in `signoff/core.toml`.
 
 ## Use
 
@@ -85,7 +86,7 @@ While rst is high, all four input-chopper gates are on, the virtual grounds sit 
 Two requirements on the user follow from the design:
 
 - CLK must run while EN is high. With the choppers frozen, an input of 1 mV integrates to the rails within about 1 ms (an estimate from the design review's hand analysis, not simulated).
-- The CLK duty must be 50 ±0.5%. An OTA offset ahead of the folding-node chopper leaves (2D-1) of itself at the output. For the budget's 3-sigma OTA offset of 0.96 mV, each 1% of duty error costs about 23 uV at the input (hand analysis). The row offset_duty gives 0.6 to 11.0 uV at 49.5% and 50.5% duty for two samples at tt_27C_1v80 (sign-off run of the results table), and the ten-sample record at every corner is below.
+- The CLK duty must be 50 ±0.5%. An OTA offset ahead of the folding-node chopper leaves (2D-1) of itself at the output. For the budget's 3-sigma OTA offset of 0.96 mV, each 1% of duty error costs about 23 uV at the input (hand analysis). The row offset_duty gives 1.7 to 8.2 uV at 49.5% and 50.5% duty for two samples at tt_27C_1v80 (sign-off run of the results table), and the ten-sample record at every corner is below.
 
 ## Trim
 
@@ -101,11 +102,11 @@ Runs too long or too rare for CI are configured in `records/ratchop_records.toml
 |---|---|---|
 | `signoff sim records/ratchop_records.toml ramp` (whole circuit, supply ramp 0 to 1.62 V in 100 us, EN tied high, clock from 112.5 us, 4 mV DC input) | ss_n40C_1v62 | rst still high at the end of the ramp, rdy at 50 us, rst released at 122.5 us on the first rising CLK edge after capture, output 394.5 mV (average over 400 to 450 us), chopping-period averages within 0.1% of final from the period ending at 182.5 us |
 | `signoff sim records/ratchop_records.toml trim_block --samples 100` (offset current and DAC step at the trim condition) | tt_27C_1v80 | offset current sigma 340.1 nA, mean 4.8 nA, largest 1140.7 nA (sample 80, 3.4 sigma, code 10); step 101.1 nA on average (84.0 to 119.0 nA), so ±15 codes cover 4.5 sigma (3.7 at the smallest step) |
-| `signoff sim records/ratchop_records.toml offset --samples 10 --at duty=0.495,0.505` | tt_27C_1v80 | untrimmed offset 0.63 to 20.2 uV over 20 runs (limit 50 uV) |
-| the same | ss_n40C_1v62 | 0.47 to 19.4 uV |
-| the same | ff_85C_1v98 | 0.43 to 19.6 uV |
-| `signoff sim records/crossings.toml trim --samples 10` (code chosen at tt_27C_1v80, ripple after trim at the crossing) | ss_n40C_1v62_rclow | ripple after trim 2.1 to 11.0 mV (limit 50 mV), codes -7 to 3 |
-| the same | ff_85C_1v98_rchigh | 4.6 to 13.0 mV |
+| `signoff sim records/ratchop_records.toml offset --samples 10 --at duty=0.495,0.505` | tt_27C_1v80 | untrimmed offset 0.27 to 17.1 uV over 20 runs (limit 50 uV) |
+| the same | ss_n40C_1v62 | 0.39 to 17.3 uV |
+| the same | ff_85C_1v98 | 0.13 to 17.2 uV |
+| `signoff sim records/crossings.toml trim --samples 10` (code chosen at tt_27C_1v80, ripple after trim at the crossing) | ss_n40C_1v62_rclow | failed in 1 of 10 samples: sample 8 stopped with rst high again at 12.70 us, the solver upset of the note on the logic and the time step. The other nine give 0.82 to 21.0 mV of ripple after trim (limit 50 mV) |
+| the same | ff_85C_1v98_rchigh | 0.33 to 10.1 mV, codes -6 to 1 |
 
 ### Crossings
 
@@ -114,20 +115,20 @@ Runs too long or too rare for CI are configured in `records/ratchop_records.toml
 | Crossing | start-up (us) | ripple 100 us after EN (mV) | phase margin (deg) | dead time q (ns) | overlap f (ns) | bias start-up (us) |
 |---|---|---|---|---|---|---|
 | limit | at most 100 | at most 50 | at least 55 | 10 to 30 | 1 to 3 | at most 10 |
-| ss_n40C_1v62 | 67.5 | 5.42 | 79 | 22.7 | 2.33 | 5.55 |
-| ss_n40C_1v98 | 61.5 | 6.33 | 74.9 | 12.7 | 1.45 | 5.39 |
-| ss_85C_1v62 | 71.5 | 6.39 | 68.7 | 23.4 | 2.73 | 3.9 |
-| ss_85C_1v98 | 67.5 | 6.87 | 71.8 | 15.6 | 1.93 | 3.78 |
-| ff_n40C_1v62 | 71.5 | 5.94 | 71.8 | 18.6 | 1.8 to 1.81 | 5.62 |
-| ff_n40C_1v98 | 71.5 | 6.27 | 74.3 | 10.6 | 1.13 | 5.49 |
-| ff_85C_1v62 | 81.5 | 6.26 | 66.7 | 19.1 | 2.07 | 3.99 |
-| ff_85C_1v98 | 87.5 | 6.99 | 67.6 | 12.8 | 1.47 | 3.89 |
-| sf_27C_1v80 | 71.5 | 6.23 | 73.3 | 16.8 | 1.77 | 4.68 |
-| fs_27C_1v80 | 67.5 | 6.73 | 73.9 | 15.3 | 1.79 | 4.38 |
-| ss_n40C_1v62_rclow | 61.5 | 7.05 | 81.2 | 22.7 | 2.33 | 5.65 |
-| ff_85C_1v98_rchigh | 97.5 | 6.89 | 64.9 | 12.8 | 1.47 | 3.84 |
+| ss_n40C_1v62 | 61.5 | 5.48 | 79 | 22.7 | 2.33 to 2.34 | 5.55 |
+| ss_n40C_1v98 | 61.5 | 6.13 | 74.8 | 12.7 | 1.45 | 5.41 |
+| ss_85C_1v62 | 61.5 | 5.94 | 68.7 | 23.4 | 2.72 to 2.73 | 3.9 |
+| ss_85C_1v98 | 61.5 | 6.32 | 71.8 | 15.6 | 1.93 | 3.78 |
+| ff_n40C_1v62 | 61.5 | 5.72 | 71.7 | 18.6 | 1.8 to 1.81 | 5.62 |
+| ff_n40C_1v98 | 61.5 | 6 | 74.3 | 10.6 | 1.13 | 5.49 |
+| ff_85C_1v62 | 61.5 | 5.72 | 66.7 | 19.1 | 2.07 | 4 |
+| ff_85C_1v98 | 61.5 | 6.3 | 67.6 | 12.8 | 1.46 to 1.47 | 3.91 |
+| sf_27C_1v80 | 51.5 | 5.92 | 73.3 | 16.8 | 1.77 | 4.69 |
+| fs_27C_1v80 | 61.5 | 5.8 | 74 | 15.3 | 1.79 | 4.39 |
+| ss_n40C_1v62_rclow | 51.5 | 7.18 | 81.3 | 22.7 | 2.33 to 2.34 | 5.65 |
+| ff_85C_1v98_rchigh | 71.5 | 6.23 | 64.9 | 12.8 | 1.46 to 1.47 | 3.85 |
 
-Every crossing meets every limit. The thinnest margins are the start-up at fast devices, 85 C and 1.98 V (87.5 us with typical passives and 97.5 us with resistors and capacitors high) and the dead time at fast devices, -40 C and 1.98 V (10.6 ns). The start-up tail is described in the datasheet's known limits.
+Every crossing meets every limit. The start-up at fast devices with high passives, 85 C and 1.98 V, was 97.5 us before the CMFB got its reset divider and the vgcm buffer its four branches (note on the slow start-up tail), and is now 71.5 us; that crossing is kept as the row startup_rchigh in `signoff/crossings.toml`. The thinnest margin left is the dead time at fast devices, -40 C and 1.98 V (10.6 ns against 10 ns).
 
 ## Run time
 
@@ -137,7 +138,7 @@ Measured on this machine (8 cores). Every run uses Gear integration with a 50 ns
 |---|---|
 | one whole-circuit run of 1.2 ms (`signoff sim` of the `fullscale` deck at tt_27C_1v80, one thread, with other runs on the machine) | 4 min 36 s, against 3 min 53 s with the former 200 ns bound in the same conditions |
 | `signoff run signoff/core.toml` | 8 s |
-| `signoff run signoff/ratchop.toml`, all benches, corners, samples and faults, with the crossings running beside it | 25 min 8 s |
+| `signoff run signoff/ratchop.toml`, all benches, corners, samples and faults, with the crossings and records running beside it (load near 18 on 8 cores) | 43 min 23 s |
 | `.ci/run` on a clean clone with an empty HOME | CITIME |
 
 ## Repository

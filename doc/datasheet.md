@@ -29,14 +29,14 @@ Figures from `signoff run signoff/ratchop.toml` on this machine, at the three co
 | Gain | 2 mV, 1 kHz, 500 Ohm arms | 39.94 dB | 39.87 dB | 39.94 dB | 39.5 to 40.5 dB |
 | Gain | the same, 3 samples | | 39.87 dB | | 39.7 to 40.3 dB (own row) |
 | Input noise | 10 Hz to 1 kHz, estimate from .noise | 23.9 nV/rtHz | 22.8 nV/rtHz | 26.8 nV/rtHz | 40 nV/rtHz max |
-| Offset, untrimmed | 10 samples | 0.02 to 1.47 uV | 0.01 to 1.25 uV | 0.02 to 1.37 uV | 50 uV max |
-| Offset, untrimmed | CLK duty 49.5% and 50.5%, 2 samples | 0.6 to 11.0 uV | | | 50 uV max |
-| Output ripple before trim | 10 samples, peak-to-peak differential | 7 to 160 mV | 13 to 130 mV | 9 to 183 mV | |
-| Output ripple after trim | 10 samples, code chosen at tt_27C_1v80 | 2.9 to 12.3 mV | 1.6 to 15.2 mV | 5.6 to 14.8 mV | 50 mV max |
-| Start-up | enable to 0.1% of final, ±4 mV DC | 57.5 to 61.5 us | 67.5 to 81.5 us | 67.5 to 77.5 us | 100 us max |
-| Ripple 100 us after enable | 4 mV DC | 6.5 mV | 4.7 mV | 7.1 mV | 50 mV max |
-| Supply current | enabled | 90.3 uA | | | 200 uA max |
-| Power-down current | EN low, clock running | | | 0.164 uA | 1 uA max |
+| Offset, untrimmed | 10 samples | 0.40 to 2.33 uV | 0.39 to 2.05 uV | 0.03 to 2.74 uV | 50 uV max |
+| Offset, untrimmed | CLK duty 49.5% and 50.5%, 2 samples | 1.7 to 8.2 uV | | | 50 uV max |
+| Output ripple before trim | 10 samples, peak-to-peak differential | 4.9 to 129 mV | 4.4 to 112 mV | 4.9 to 152 mV | |
+| Output ripple after trim | 10 samples, code chosen at tt_27C_1v80 | 0.97 to 10.9 mV | 1.2 to 11.7 mV | 2.8 to 20.2 mV | 50 mV max |
+| Start-up | enable to 0.1% of final, ±4 mV DC | 57.5 to 61.5 us | 67.5 to 71.5 us | 47.5 to 51.5 us | 100 us max |
+| Ripple 100 us after enable | 4 mV DC | 5.9 mV | 4.5 mV | 6.7 mV | 50 mV max |
+| Supply current | enabled | 91.8 uA | | | 200 uA max |
+| Power-down current | EN low, clock running | | | 0.185 uA | 1 uA max |
 | Phase margin | held phase, worst of differential and common mode | 73.6 deg | 76.0 deg | 70.2 deg | 55 deg min |
 | Bias start-up | EN step and supply ramp | 4.5 us | 5.5 us | 3.9 us | 10 us max |
 

@@ -28,3 +28,7 @@ Fix, in two parts:
 With the start-up fix in place (a different netlist, so every seed draws another part), the `offset` bench at ss_n40C_1v62, mismatch sample 8, failed in sign-off and in the duty record: its post found rst high again at 12.78 us, 0.28 us after the release and 4.7 us before the next clock edge. The reset line jumped from 0 to 1.6 V within one 14 ns step while the clock was steady, so no edge was involved. The kit's flip-flops have inner nodes between series devices that no device drives while the cell holds (in the dfrtp cell these sat at 1.25 V and 0.63 V). Their only conductance to the rest of the circuit is leakage, so a small residual in Newton's method moves them by volts, and the storage node next to them follows.
 
 Fix: every run ties every node to ground through 100 GOhm (`rshunt=1e11` in the sign-off configurations). The failing run, repeated alone over its first 40 us, kept rst low with it and also with gmin at 1e-11, and relapsed at 12.78 us without either. The shunts add under 20 pA a node, well below every bias current and below the power-down limit, and their current noise is about 90 times below that of the 12.5 MOhm bias resistors on the virtual grounds. The posts still fail on a second reset, so a further form of the upset would show as a failed run and not as a figure.
+
+## Still open
+
+After the shunts, the trim confirmation of sample 8 at the crossing ss_n40C_1v62_rclow (records) stopped with rst high again at 12.70 us. Saving the logic's nets in a rerun of that sample's offset deck without the shunts showed both flip-flops, the capture and the release one, cleared within one 64 ns step while their shared clear input (go) read high at both ends of the step. So the clear net, or the flip-flops around it, swing during Newton's iterations and the flip-flops keep what the iterate did. The cause in the solver is not removed, and the case is on the pending list. No figure can be spoiled by it, because the posts fail on a second reset.
