@@ -139,7 +139,7 @@ Measured on this machine (8 cores). Every run uses Gear integration with a 50 ns
 | one whole-circuit run of 1.2 ms (`signoff sim` of the `fullscale` deck at tt_27C_1v80, one thread, with other runs on the machine) | 4 min 36 s, against 3 min 53 s with the former 200 ns bound in the same conditions |
 | `signoff run signoff/core.toml` | 8 s |
 | `signoff run signoff/ratchop.toml`, all benches, corners, samples and faults, with the crossings and records running beside it (load near 18 on 8 cores) | 43 min 23 s |
-| `.ci/run` on a clean clone with an empty HOME | CITIME |
+| `.ci/run` on a clean clone with an empty HOME, the three configurations side by side | 18 min 17 s |
 
 ## Repository
 
