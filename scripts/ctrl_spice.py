@@ -11,10 +11,10 @@ OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "GCLK", "COUT", "SUM"}
 
 # ESTIMATED PARASITICS
 # The kit's cell netlists carry no junction areas, which leaves the storage
-# nodes of the flip-flops and the latch with gate charge alone. Newton's method
-# could then land a flip-flop in its other state at a clock edge, so every
-# device gets the diffusion of a contacted 0.29 um strip and every net between
-# cells a short wire.
+# nodes of the flip-flops and the latch with gate charge alone. Every device
+# gets the diffusion of a contacted 0.29 um strip and every net between cells a
+# short wire. These loads alone did not stop the solver upset of the flip-flops
+# (design notes).
 DIFFUSION_UM = 0.29
 WIRE_FF = 2.0
 
