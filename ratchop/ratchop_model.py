@@ -1,0 +1,154 @@
+import math
+from dataclasses import dataclass, fields
+
+import numpy as np
+
+from . import measure
+
+BOLTZMANN = 1.380649e-23
+CHOPPING_FREQUENCY = 100e3
+BAND = (10.0, 1000.0)
+HARMONICS = 9
+
+
+@dataclass(frozen=True)
+class Side:
+    """One side's capacitances (F) and bias resistance (Ohm), for the CMRR."""
+    cin: float
+    ctot: float
+    rb: float
+
+
+@dataclass(frozen=True)
+class Model:
+    """Differential half-circuit of the chopped amplifier.
+
+    Capacitances and conductances are per side in differential mode. Currents
+    are differential output currents, positive into OUTP.
+    """
+    cin: float            # input capacitor, with the coupling that is chopped with it
+    cfb: float            # feedback capacitor, with the coupling across it
+    ctot: float           # everything at the virtual ground: cin, cfb, pair, wiring
+    cout: float           # output node with the virtual grounds held, loads included
+    gm: float             # input pair, chopped through to the output
+    gout: float           # OTA output conductance, choppers held
+    gcmfb: float          # CMFB refresh load, clock running
+    tau_in: float         # input plate time constant, bridge arm and input switch
+    tau_fb: float         # feedback plate time constant, chopper and series resistor
+    offset_current: float  # chopped output current at code 0, inputs shorted
+    step: float           # output current per trim code
+    ron_in: float         # input switch, for its noise
+    rb: float             # bias resistor at each virtual ground
+    temperature: float    # K
+    chopping_frequency: float = CHOPPING_FREQUENCY
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if not math.isfinite(value):
+                raise ValueError(f"{field.name} = {value}")
+            if field.name not in ("offset_current", "tau_in", "tau_fb") and not value > 0:
+                raise ValueError(f"{field.name} = {value} must be positive")
+        if not self.ctot > self.cin + self.cfb:
+            raise ValueError(f"ctot {self.ctot} must exceed cin + cfb {self.cin + self.cfb}")
+
+    # LOOP
+
+    @property
+    def beta(self):
+        return self.cfb / self.ctot
+
+    @property
+    def switching_load(self):
+        """Cfb is reversed twice a period and each side recharges it to the output difference."""
+        return 4 * self.chopping_frequency * self.cfb
+
+    @property
+    def load_conductance(self):
+        return self.gout + self.switching_load + self.gcmfb
+
+    @property
+    def loop_gain(self):
+        return self.gm * self.beta / self.load_conductance
+
+    @property
+    def load_capacitance(self):
+        """The output node in closed loop, where the virtual ground follows by beta."""
+        return self.cout - self.beta * self.cfb
+
+    # GAIN
+
+    @property
+    def delay_error(self):
+        """Input charge that lags the feedback charge at each chopper edge, as a share of the signal."""
+        return 4 * self.chopping_frequency * (self.tau_in - self.tau_fb)
+
+    @property
+    def midband_gain(self):
+        return self.cin / self.cfb * (1 - self.delay_error) / (1 + 1 / self.loop_gain)
+
+    @property
+    def bandwidth(self):
+        return (self.gm * self.beta + self.load_conductance) / (2 * math.pi * self.load_capacitance)
+
+    def gain(self, frequency):
+        return self.midband_gain / (1 + 1j * np.asarray(frequency) / self.bandwidth)
+
+    def output_amplitude(self, amplitude, frequency):
+        return amplitude * abs(self.gain(frequency))
+
+    # RIPPLE
+
+    def ripple(self, code):
+        """Peak-to-peak differential triangle left by the residual chopped current."""
+        residual = abs(self.offset_current + code * self.step)
+        return residual / (2 * self.chopping_frequency * self.load_capacitance)
+
+    # NOISE
+
+    def noise_psd(self, frequency, ota_front, ota_back):
+        """Input-referred one-phase PSDs (V^2/Hz), ahead of and behind the choppers.
+
+        ota_front and ota_back are the OTA's and core's differential densities at
+        the virtual grounds. The bias resistors and the input switches are added
+        here, because the held virtual grounds short them in the block run.
+        """
+        frequency = np.asarray(frequency, dtype=float)
+        referral = (self.ctot / self.cin) ** 2
+        kt4 = 4 * BOLTZMANN * self.temperature
+        bias = 2 * kt4 / (self.rb * (2 * math.pi * frequency * self.cin) ** 2)
+        switch = 2 * kt4 * self.ron_in
+        return referral * np.asarray(ota_front) + bias + switch, referral * np.asarray(ota_back)
+
+    def noise(self, frequency, ota_front, ota_back):
+        """Chopped input-referred density in V/rtHz, averaged over the band."""
+        front, back = self.noise_psd(frequency, ota_front, ota_back)
+        return measure.chopped_noise(frequency, front, back, self.chopping_frequency, BAND, HARMONICS)
+
+
+# COMMON MODE
+
+def virtual_ground_response(side, frequency):
+    """Virtual-ground voltage per volt of input common mode, through Cin against Rb."""
+    s = 2j * math.pi * frequency
+    return s * side.rb * side.cin / (1 + s * side.rb * side.ctot)
+
+
+def cmrr(model, positive, negative, conversion, frequency=50.0, duty_error=0.0):
+    """Common-mode rejection in dB at the input.
+
+    conversion is the OTA's differential output current per volt of common
+    mode at the virtual grounds that no chopper reverses. A differential
+    virtual-ground voltage from the sides' mismatch is reversed by the folding
+    chopper, and only its duty error (2D - 1) brings it to baseband.
+    """
+    if not (math.isfinite(abs(conversion)) and math.isfinite(duty_error)):
+        raise ValueError("conversion and duty error must be finite")
+    response_p = virtual_ground_response(positive, frequency)
+    response_n = virtual_ground_response(negative, frequency)
+    common = (response_p + response_n) / 2
+    differential = response_p - response_n
+    error = model.ctot / model.cin * (conversion * common / model.gm + duty_error * differential)
+    if abs(error) == 0:
+        raise ValueError("no common-mode error at all: the sides cannot be identical")
+    return -20 * math.log10(abs(error))
