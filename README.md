@@ -45,7 +45,7 @@ The input pair and the three choppers are drawn as one common-centroid block, `c
 | ctrl_ck_stopped_high, ck after EN falls with CLK high (own row) | at most 0.18 V | 13 nV | 15 nV | 106 nV |
 | cfb_coupling, core alone (`signoff/core.toml`) | at most 0.3 fF | 0 fF | 0 fF | 0 fF |
 | startup_rchigh, ff_85C_1v98 with high passives (`signoff/crossings.toml`) | at most 100 us | 71.5 us (at that crossing) | | |
-| model, cmrr, logic_bench, logic_reset, flow rows | | not built, see `signoff/pending` | | |
+| model, cmrr, flow rows | | not built, see `signoff/pending` | | |
 
 All figures of `signoff/ratchop.toml` are from the run `signoff run signoff/ratchop.toml` of this commit on this machine (SIGNOFF OPEN, only the pending rows failing), except startup_rchigh, which comes from the crossings record below (the same bench, corner and netlists). signoff labels the rows "met on the schematic" because the blocks other than the core have no layout. The three planted faults were caught: `clkgen_no_reset_hold` by clk_reset, `ota_boost_behind_chopper` by offset_hot, and `core_cross_swapped` by LVS in `signoff/core.toml`.
 
@@ -148,7 +148,7 @@ Measured on this machine (8 cores). Every run uses Gear integration with a 50 ns
 | `netlist/` | one hand-written subcircuit a block, the drawn core's schematic `core.sp`, and the top `ratchop.sp`; `caps.sp` is written by `scripts/caps_netlist.py` |
 | `layout/` | `core.py`, the klayout.db script that draws the core (`make layout`) |
 | `rtl/` | the sequencing logic in SystemVerilog, synthesised to sky130_fd_sc_hd by `scripts/synth_ctrl.tcl` and turned into a transistor netlist by `scripts/ctrl_spice.py` |
-| `bench/` | ngspice decks; `harness.sp` is the shared fixture (bridge arms of 500 Ohm unless `rarm` is set, clock through 100 Ohm with 2 ns edges, 5 pF loads) |
+| `bench/` | ngspice decks; `harness.sp` is the shared fixture (bridge arms of 500 Ohm unless `rarm` is set, clock through 100 Ohm with 2 ns edges, 5 pF loads); the Icarus testbenches of the sequencing logic, run by the `logic` bench (`ratchop/logic_bench.py`) |
 | `ratchop/` | measurement, trim and post-processing code |
 | `signoff/` | the sign-off configurations of the macro and of the drawn core, the copied limits and the pending list |
 | `records/` | configurations for runs recorded outside CI, the crossings among them |
