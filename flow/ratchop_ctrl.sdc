@@ -1,0 +1,45 @@
+current_design ratchop_ctrl
+
+# CLOCK
+# CLK may be high for up to 50.5% of the period. Every half-cycle path runs
+# from a falling edge to the next rising one, so the low phase is the short one.
+create_clock -name clk -period 10000 -waveform {0 5050} [get_ports clk]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# DRIVERS AND LOADS
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {clk en rdy}]
+set_load 0.1 [get_ports {rst pd}]   ;# switches in the bias, reset and CMFB blocks
+set_load 0.02 [get_ports ck]        ;# the clock generator's input inverter
+
+# RESET RELEASE
+# The clock generator holds rst for six delay stages against a dead time of
+# four, so rst must fall within 5 ns of the CLK edge that also starts ck.
+set_max_delay 5 -to [get_ports rst]
+
+# ASYNCHRONOUS INPUTS
+# EN and rdy only clear the sequencer (and give pd), and the capture
+# flip-flop resynchronises the release, so no hold or removal check applies.
+# The clear and pd are still bounded, to 1% of a half period.
+set_max_delay 50 -ignore_clock_latency -from [get_ports {en rdy}]
+set_false_path -hold -from [get_ports {en rdy}]
+
+# CLOCK GATE
+# ck drives no register, so the timer infers no gating check on the AND gate
+# that makes it. The check is set by hand on that gate: gate_open must settle
+# before CLK rises and hold until CLK has fallen. The timer pairs a data
+# check's edges a period apart, and the multicycles restore the next rising
+# edge for setup and the same falling edge for hold.
+foreach enable [get_pins -of_objects [get_nets gate_open] -filter "direction == input"] {
+  set gate [get_cells -of_objects $enable]
+  foreach clock_pin [get_pins -of_objects $gate -filter "direction == input"] {
+    if {[get_full_name $clock_pin] eq [get_full_name $enable]} { continue }
+    set_data_check -rise_from $clock_pin -to $enable -setup 0
+    set_data_check -fall_from $clock_pin -to $enable -hold 0
+  }
+  set_multicycle_path -setup 1 -to $enable
+  set_multicycle_path -hold -1 -to $enable
+}
+
+# Not timed: ck as data. It is the clock of the clock generator, which runs
+# from its edges alone and captures nothing against CLK.
