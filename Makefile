@@ -3,18 +3,20 @@
 #   make test   the test command: build, then the unit tests
 #   make layout the GDS of the drawn core, build/layout/core.gds
 #   make crossings  the block benches and start-up at every crossing of the ranges (records)
+#   make flow   the logic through the stock OpenROAD flow, into build/flow
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ratchop.toml
 TYPICAL := tt_27C_1v80
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 
 CTRL_SP := build/ctrl/ratchop_ctrl.sp
 CTRL_V := build/ctrl/ratchop_ctrl.v
 CORE_GDS := build/layout/core.gds
 
-.PHONY: all build layout typical test crossings clean
+.PHONY: all build layout typical test crossings flow clean
 
 all: typical
 
@@ -50,6 +52,10 @@ test: build
 # About 90 CPU minutes, so it is recorded in the README and not run in CI.
 crossings: build
 	$(PYTHON) scripts/crossings.py
+
+# The stock flow and the timing of the routed logic at the slow and fast corners
+flow:
+	$(PYTHON) -m ratchop.flow_bench build/flow
 
 clean:
 	rm -rf build
