@@ -45,9 +45,21 @@ The input pair and the three choppers are drawn as one common-centroid block, `c
 | ctrl_ck_stopped_high, ck after EN falls with CLK high (own row) | at most 0.18 V | 13 nV | 15 nV | 106 nV |
 | cfb_coupling, core alone (`signoff/core.toml`) | at most 0.3 fF | 0 fF | 0 fF | 0 fF |
 | startup_rchigh, ff_85C_1v98 with high passives (`signoff/crossings.toml`) | at most 100 us | 71.5 us (at that crossing) | | |
-| model, cmrr, logic_bench, logic_reset, flow rows | | not built, see `signoff/pending` | | |
+| model, cmrr, logic_bench, logic_reset rows | | not built, see `signoff/pending` | | |
 
-All figures of `signoff/ratchop.toml` are from the run `signoff run signoff/ratchop.toml` of this commit on this machine (SIGNOFF OPEN, only the pending rows failing), except startup_rchigh, which comes from the crossings record below (the same bench, corner and netlists). signoff labels the rows "met on the schematic" because the blocks other than the core have no layout. The three planted faults were caught: `clkgen_no_reset_hold` by clk_reset, `ota_boost_behind_chopper` by offset_hot, and `core_cross_swapped` by LVS in `signoff/core.toml`.
+All figures of `signoff/ratchop.toml` are from the run `signoff run signoff/ratchop.toml` of this commit on this machine (SIGNOFF OPEN, only the pending rows failing), except startup_rchigh, which comes from the crossings record below (the same bench, corner and netlists). signoff labels the rows "met on the schematic" because the blocks other than the core have no layout. The flow rows are in the next section. The three planted faults were caught: `clkgen_no_reset_hold` by clk_reset, `ota_boost_behind_chopper` by offset_hot, and `core_cross_swapped` by LVS in `signoff/core.toml`.
+
+### Logic through the stock flow
+
+The sequencing logic is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, sky130hd) from `flow/config.mk` and `flow/ratchop_ctrl.sdc`, with a 10 us clock, 5% early and late derates, and repair at the slow and fast corners. The routed block is then timed with one corner loaded for each OpenSTA session, on the flow's extracted parasitics. The violations count the detailed router's DRC errors, antenna violations, and slew, capacitance and fanout violations at the worse corner.
+
+| Row | Limit | ss_n40C_1v60 | ff_n40C_1v95 | Figure |
+|---|---|---|---|---|
+| flow_violations | at most 0 | 0 | 0 | 0 |
+| flow_setup | at least 0 ns | 2.454 ns | 4.152 ns | 2.454 ns |
+| flow_hold | at least 0 ns | 0.574 ns | 0.181 ns | 0.181 ns |
+
+The corners are the kit's Liberty files, the nearest to the slow and fast corners of the specification. The figures are from `signoff sim signoff/ratchop.toml flow` on this commit, and `make flow` gave the same. The worst setup slack is the reset release, which must reach rst within 5 ns of the CLK edge. The worst hold slack is the clock-gate check on the AND gate that makes ck. The latch and that check are described in the design notes on the latch's borrowed time and on the gating check.
 
 ## Use
 
@@ -56,9 +68,12 @@ make            # build the logic netlist and the core's GDS, then run the whole
 make test       # the test command: build, then the unit tests
 make layout     # draw the core, build/layout/core.gds
 make crossings  # the block benches and the start-up at every crossing of the ranges (records, about 90 CPU minutes)
+make flow       # the logic through the stock OpenROAD flow and its timing at two corners, build/flow (about a minute)
 ```
 
 The project needs the sign-off tool `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/ratchop.toml` runs every bench at every corner and judges the figures against the specification, `signoff run signoff/core.toml` checks the drawn core (DRC, LVS, extraction and its own row), and `signoff run signoff/crossings.toml` holds the crossing of the ranges that is kept as a row. The last line of each is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that all that failed is on the pending list. `.ci/run` installs what the tests use, runs `make test`, runs `signoff run` on each configuration in `signoff/` side by side, and prints the pending list.
+
+`make flow` and the `flow` bench need OpenROAD-flow-scripts in `$FLOW_HOME` (by default `/opt/orfs/flow`), with its own OpenROAD, Yosys and KLayout. Every file of a flow run, the tools' home and scratch folders among them, stays in the folder that the run is given.
 
 ## Pins
 
@@ -138,6 +153,7 @@ Measured on this machine (8 cores). Every run uses Gear integration with a 50 ns
 |---|---|
 | one whole-circuit run of 1.2 ms (`signoff sim` of the `fullscale` deck at tt_27C_1v80, one thread, with other runs on the machine) | 4 min 36 s, against 3 min 53 s with the former 200 ns bound in the same conditions |
 | `signoff run signoff/core.toml` | 8 s |
+| `signoff sim signoff/ratchop.toml flow` (stock flow on two cores and the timing at two corners) | 1 min 3 s |
 | `signoff run signoff/ratchop.toml`, all benches, corners, samples and faults, with the crossings and records running beside it (load near 18 on 8 cores) | 43 min 23 s |
 | `.ci/run` on a clean clone with an empty HOME, the three configurations side by side | 18 min 17 s |
 
@@ -147,6 +163,7 @@ Measured on this machine (8 cores). Every run uses Gear integration with a 50 ns
 |---|---|
 | `netlist/` | one hand-written subcircuit a block, the drawn core's schematic `core.sp`, and the top `ratchop.sp`; `caps.sp` is written by `scripts/caps_netlist.py` |
 | `layout/` | `core.py`, the klayout.db script that draws the core (`make layout`) |
+| `flow/` | the stock flow's design configuration, the SDC of the logic and its timing script |
 | `rtl/` | the sequencing logic in SystemVerilog, synthesised to sky130_fd_sc_hd by `scripts/synth_ctrl.tcl` and turned into a transistor netlist by `scripts/ctrl_spice.py` |
 | `bench/` | ngspice decks; `harness.sp` is the shared fixture (bridge arms of 500 Ohm unless `rarm` is set, clock through 100 Ohm with 2 ns edges, 5 pF loads) |
 | `ratchop/` | measurement, trim and post-processing code |
