@@ -183,6 +183,7 @@ def cmfb_load(folder):
 def build(folder, header, netlist, temperature, rarm=500.0, params=""):
     """Block runs, then the model and what the CMRR needs besides."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     text = runs.compose(runs.ROOT / "bench/model_block.sp", header, netlist, f".param rarm={rarm} " + params
                         if params else f".param rarm={rarm}")
     values = measure.printed_values(runs.simulate(folder, "block", text), BLOCK_FIGURES)

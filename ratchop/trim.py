@@ -31,21 +31,6 @@ def bits_to_code(bits):
     return -magnitude if bits[4] else magnitude
 
 
-# RIPPLE MODEL
-
-def ripple_model(code, offset_current, step, gm, f_cl, beta, f_ch):
-    """Peak-to-peak differential output ripple (V) left by the residual offset."""
-    code_to_bits(code)
-    for name, value in (("step", step), ("gm", gm), ("f_cl", f_cl), ("beta", beta), ("f_ch", f_ch)):
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError(f"{name} = {value} must be positive")
-    if not math.isfinite(offset_current):
-        raise ValueError(f"offset_current = {offset_current}")
-
-    residual = (offset_current + code * step) / gm
-    return math.pi * f_cl * abs(residual) / (beta * f_ch)
-
-
 # PRODUCTION TRIM
 
 def choose_code(ripple_of_code):
@@ -60,7 +45,3 @@ def choose_code(ripple_of_code):
         if ripple < best_ripple:
             best_code, best_ripple = code, ripple
     return best_code, best_ripple
-
-
-def trim_on_model(offset_current, step, gm, f_cl, beta, f_ch):
-    return choose_code(lambda code: ripple_model(code, offset_current, step, gm, f_cl, beta, f_ch))

@@ -2,11 +2,7 @@ import math
 
 import pytest
 
-from ratchop.trim import bits_to_code, choose_code, code_to_bits, ripple_model, trim_on_model
-
-STEP = 50e-9
-AMPLIFIER = dict(step=STEP, gm=500e-6, f_cl=40e3, beta=1 / 122, f_ch=100e3)
-
+from ratchop.trim import bits_to_code, choose_code, code_to_bits
 
 # CODE AND BITS
 
@@ -37,33 +33,7 @@ def test_bad_bits(bits):
         bits_to_code(bits)
 
 
-# RIPPLE MODEL
-
-def test_ripple_by_hand():
-    # 3.4 LSB offset: -3 leaves +40 uV, -4 leaves -60 uV, +3 leaves 640 uV; 153.3 V/V to the output
-    assert ripple_model(-3, 3.4 * STEP, **AMPLIFIER) == pytest.approx(6.1324e-3, rel=1e-4)
-    assert ripple_model(-4, 3.4 * STEP, **AMPLIFIER) == pytest.approx(9.1986e-3, rel=1e-4)
-    assert ripple_model(3, 3.4 * STEP, **AMPLIFIER) == pytest.approx(98.118e-3, rel=1e-4)
-
-
-def test_ripple_bad_input():
-    with pytest.raises(ValueError):
-        ripple_model(16, 0.0, **AMPLIFIER)
-    with pytest.raises(ValueError):
-        ripple_model(0, float("nan"), **AMPLIFIER)
-    with pytest.raises(ValueError):
-        ripple_model(0, 0.0, **{**AMPLIFIER, "gm": 0.0})
-
-
 # PRODUCTION TRIM
-
-@pytest.mark.parametrize("offset, code, sign_bit", [(3.4, -3, 1), (-3.6, 4, 0), (20.0, -15, 1), (-20.0, 15, 0)])
-def test_trim_on_model(offset, code, sign_bit):
-    chosen, ripple = trim_on_model(offset * STEP, **AMPLIFIER)
-    assert chosen == code
-    assert code_to_bits(chosen)[4] == sign_bit
-    assert ripple == pytest.approx(ripple_model(code, offset * STEP, **AMPLIFIER))
-
 
 def test_choose_code_tries_every_code():
     tried = []

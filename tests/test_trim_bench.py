@@ -1,8 +1,10 @@
 import pytest
 
-from ratchop import trim, trim_bench
+from ratchop import model_bench, runs
 from ratchop.measure import printed_values as parse_figures
-from ratchop.trim_bench import block_currents, compose, has_mismatch, kit_section, window
+from ratchop.model_bench import block_currents
+from ratchop.runs import compose, has_mismatch, kit_section, spice_options
+from ratchop.trim_bench import window
 
 BLOCK_LOG = """\
 No. of Data Rows : 4
@@ -13,14 +15,16 @@ idiff2_plus_na = 1.2229274415e+03
 idiff2_zero_na = 4.0090684642e+02
 icm_max_na = 2.7136e+00
 tail_min_ua = 6.5427511895e+01
+cmc_v = 7.188568e-01
+vbn_v = 7.420329e-01
 supply              =  1.800000e+00 from=  1.000000e-04 to=  2.000000e-04
 """
 
 
 def block(offset_na, step_na, unchopped_na=-16.0, **extra):
     """Held-phase currents of an OTA with a known chopped offset and DAC step."""
-    values = {"icm_max_na": 3.0, "tail_min_ua": 65.0, "source_dvt_uv": 0.0}
-    for code, name in ((0, "zero"), (trim_bench.PROBE_CODE, "plus")):
+    values = {"icm_max_na": 3.0, "tail_min_ua": 65.0, "source_dvt_uv": 0.0, "cmc_v": 0.72, "vbn_v": 0.74}
+    for code, name in ((0, "zero"), (model_bench.PROBE_CODE, "plus")):
         chopped = offset_na + code * step_na
         values[f"idiff1_{name}_na"] = unchopped_na - chopped
         values[f"idiff2_{name}_na"] = unchopped_na + chopped
@@ -31,7 +35,7 @@ def block(offset_na, step_na, unchopped_na=-16.0, **extra):
 # PRINTED FIGURES
 
 def test_parse_figures():
-    values = parse_figures(BLOCK_LOG, trim_bench.BLOCK_FIGURES + ["supply"])
+    values = parse_figures(BLOCK_LOG, model_bench.BLOCK_FIGURES + ["supply"])
     assert values["idiff1_zero_na"] == pytest.approx(-433.3689104)
     assert values["idiff2_plus_na"] == pytest.approx(1222.9274415)
     assert values["supply"] == pytest.approx(1.8)
@@ -51,7 +55,7 @@ def test_parse_figures_garbled(text):
 # OFFSET CURRENT AND STEP
 
 def test_block_currents_from_log():
-    offset, step = block_currents(parse_figures(BLOCK_LOG, trim_bench.BLOCK_FIGURES))
+    offset, step = block_currents(parse_figures(BLOCK_LOG, model_bench.BLOCK_FIGURES))
     assert offset == pytest.approx(417.1379e-9, rel=1e-5)
     assert step == pytest.approx(54.8074e-9, rel=1e-5)
 
@@ -61,8 +65,7 @@ def test_block_currents_known_answer(offset_na, code):
     offset, step = block_currents(block(offset_na, 50.0))
     assert offset == pytest.approx(offset_na * 1e-9, rel=1e-9)
     assert step == pytest.approx(50e-9, rel=1e-9)
-    chosen, _ = trim.trim_on_model(offset, step, trim_bench.GM, trim_bench.F_CL, trim_bench.BETA, trim_bench.F_CH)
-    assert chosen == code
+    assert round(-offset / step) == code
 
 
 def test_block_currents_phases_swapped():
@@ -109,7 +112,7 @@ def test_has_mismatch():
 
 
 def test_compose():
-    text = compose(trim_bench.ROOT / "bench/trim_confirm.sp", "* HEADER", "/tmp/cells.spice", ".param code4=1")
+    text = compose(runs.ROOT / "bench/trim_confirm.sp", "* HEADER", "/tmp/cells.spice", ".param code4=1")
     lines = text.split("\n")
     assert lines[0].startswith("* ratchop")
     assert lines[1] == '.include "/tmp/cells.spice"'
@@ -119,3 +122,9 @@ def test_compose():
     # the corner and the code come after the fixture's defaults
     assert lines.index("* HEADER") == lines.index(".control") - 1
     assert lines.index(".param code4=1") < lines.index("* HEADER")
+
+
+def test_spice_options_drop_the_seed():
+    header = "* tt sample 3\n.option seed=3 method=gear rshunt=1e11\n.temp 27\n"
+    assert spice_options(header) == ["method=gear", "rshunt=1e11"]
+    assert spice_options("* nothing\n") == []
