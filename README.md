@@ -103,9 +103,34 @@ Two requirements on the user follow from the design:
 - CLK must run while EN is high. With the choppers frozen, an input of 1 mV integrates to the rails within about 1 ms (an estimate from the design review's hand analysis, not simulated).
 - The CLK duty must be 50 ±0.5%. An OTA offset ahead of the folding-node chopper leaves (2D-1) of itself at the output. For the budget's 3-sigma OTA offset of 0.96 mV, each 1% of duty error costs about 23 uV at the input (hand analysis). The row offset_duty gives 1.7 to 8.2 uV at 49.5% and 50.5% duty for two samples at tt_27C_1v80 (sign-off run of the results table), and the ten-sample record at every corner is below.
 
+## Model
+
+`ratchop/ratchop_model.py` describes the amplifier as a differential half-circuit, one equation a quantity. Its parameters come from block runs at the corner being judged (`ratchop/model_bench.py`), made through the netlists that signoff supplies, so the core is simulated as extracted. The extracted core is flat, so nothing is read from device parameters inside it.
+
+- `bench/model_block.sp` holds the virtual grounds at vgcm and the outputs at mid-rail through sources, holds every chopper in one phase and then the other, and drives one terminal at a time in .ac (inputs, virtual grounds, outputs, then both virtual grounds together at 50 Hz). The terminal currents and node voltages give gm, the output conductance, Cin, Cfb with the coupling that is chopped with it, the total capacitance at each virtual ground and at each output, Rb, the input switch's resistance and the time constants of the input and feedback plates. The same deck gives the offset current and the DAC step in DC (codes 0 and +15), the OTA's common-mode conversion and the one-phase .noise of the OTA and core as a differential output current.
+- `bench/model_cmfb.sp` runs the CMFB with its clock and the outputs 50 mV apart in either sign, for the refresh load.
+
+| Quantity | Equation (per side, differential mode) |
+|---|---|
+| feedback factor | β = Cfb / Ctot |
+| load conductance | g = gout + 4·fch·Cfb + gCMFB (Cfb reversed twice a period, CMFB refresh) |
+| loop gain | T = gm·β / g |
+| gain at low frequency | G0 = (Cin/Cfb)·(1 − 4·fch·(τin − τfb)) / (1 + 1/T) |
+| closed-loop bandwidth | f_cl = (gm·β + g) / (2π·(Cout − β·Cfb)) |
+| gain | G(f) = G0 / (1 + j·f/f_cl) |
+| ripple after trim | \|Ioff + code·step\| / (2·fch·(Cout − β·Cfb)), peak-to-peak differential |
+| noise | (Ctot/Cin)² times the OTA's one-phase density, plus Rb's current noise through Cin and the input switches' thermal noise, folded from the odd harmonics up to the ninth (the cascodes behind the chopper at baseband) |
+| CMRR at 50 Hz | the virtual grounds follow the input common mode through Cin against Rb. The OTA's conversion that no chopper reverses goes to the output directly, and a differential virtual-ground voltage from the sides' mismatch (Cin, Ctot, Rb) only through the duty error 2D − 1 of the folding chopper |
+
+τin is the input plate's time constant through the bridge arm and the input switch, and τfb the feedback plate's through the feedback chopper and the 550 kOhm resistor. The delay term carries the bridge's source resistance: with 5 kOhm arms at ss_n40C_1v62 the model gives 39.74 dB (`signoff sim signoff/ratchop.toml model_blocks --corner ss_n40C_1v62 --at rarm=5000`) against 39.69 dB on transistors (row gain_bridge).
+
+The CMRR leaves out the charge that the input chopper's switches inject, whose mismatch could convert common mode at each edge. The model takes the datasheet's duty limit (2D − 1 = 0.01) for the CMRR row, and prints cmrr_ota_db with the duty error at zero.
+
+The `model` bench builds the model at its corner, runs the `amp` deck on transistors (2 mV at 1 kHz from enable), and prints error_pct, the model's output amplitude against the transistors'. The `model_blocks` bench builds the model alone, and its own row model_gain holds the model's gain to the specification's gain limits, so that a slip in a block shows without a whole-circuit run (planted fault `caps_two_feedback_units`). The `cmrr` bench builds the model for each of ten mismatch samples at tt_27C_1v80.
+
 ## Trim
 
-The production trim shorts the inputs, takes the output ripple at the chopping frequency for each code on a ripple model, and sets the code that minimises it (`ratchop/trim.py`). The `trim` bench runs that procedure for each mismatch sample. It measures the OTA offset current and the DAC step on transistors at tt_27C_1v80 with the kit's typical mismatch section and the sample's seed, chooses the code, and confirms it with one whole-circuit run at the corner.
+The production trim shorts the inputs, takes the output ripple at the chopping frequency for each of the 31 codes on the model, and sets the code that minimises it (`ratchop/trim.py`). The `trim` bench runs that procedure for each mismatch sample: it builds the model from block runs at tt_27C_1v80 with the kit's typical mismatch section and the sample's seed, so the offset current and the DAC step are those of that sample on transistors, chooses the code, and confirms it with one whole-circuit run at the corner.
 
 The DAC step is about 100 nA, so the 15 codes of either sign span ±1.5 uA, 4.5 sigma of the offset current (record below). Its reference is I_U/5 + (4/5)·Vgs/R with a high_po resistor of the beta multiplier's type, so the step goes as 1/R like the input pair's gm and follows the offset current over temperature. The drift of the step against the offset current, and the ripple that it leaves on a 3.5-sigma part, are in the design note on the trim range and tracking.
 
