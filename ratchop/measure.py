@@ -186,30 +186,39 @@ def _loglog(frequency, psd, points):
     return np.exp(np.interp(np.log(points), np.log(frequency), np.log(psd)))
 
 
-def chopped_noise(frequency, front_psd, back_psd, chopping_frequency, band=(10.0, 1000.0), harmonics=9):
-    """Chopped input-referred noise density in V/rtHz from one-phase PSDs in V^2/Hz."""
+def _chopped_psds(frequency, front_psd, back_psd):
     frequency = np.asarray(frequency, dtype=float)
     front_psd = np.asarray(front_psd, dtype=float)
     back_psd = np.asarray(back_psd, dtype=float)
-    low, high = band
     if not (frequency.shape == front_psd.shape == back_psd.shape) or frequency.size < 2:
         raise ValueError("frequency and PSDs must be equal arrays of 2 or more points")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise ValueError("frequency grid must be positive and increasing")
     if not (np.all(front_psd > 0) and np.all(back_psd > 0)):
         raise ValueError("PSDs must be positive")
+    return frequency, front_psd, back_psd
+
+
+def _folded(frequency, front_psd, chopping_frequency, harmonics):
+    # The weights of all odd harmonics add up to 1. What lies above the last
+    # one is taken at its density, where the front noise is white.
+    orders = np.arange(1, harmonics + 1, 2)
+    weights = 8 / (math.pi**2 * orders**2)
+    densities = _loglog(frequency, front_psd, orders * chopping_frequency)
+    return np.sum(weights * densities) + (1 - weights.sum()) * densities[-1]
+
+
+def chopped_noise(frequency, front_psd, back_psd, chopping_frequency, band=(10.0, 1000.0), harmonics=9):
+    """Chopped input-referred noise density in V/rtHz from one-phase PSDs in V^2/Hz."""
+    frequency, front_psd, back_psd = _chopped_psds(frequency, front_psd, back_psd)
+    low, high = band
     if harmonics < 1 or not 0 < low < high:
         raise ValueError("bad band or harmonics")
     if frequency[0] > low or frequency[-1] < max(high, harmonics * chopping_frequency):
         raise ValueError(f"grid {frequency[0]} to {frequency[-1]} Hz misses the band or the harmonics")
 
     # front devices folded from the odd harmonics
-    # The weights of all odd harmonics add up to 1. What lies above the last
-    # one is taken at its density, where the front noise is white.
-    orders = np.arange(1, harmonics + 1, 2)
-    weights = 8 / (math.pi**2 * orders**2)
-    densities = _loglog(frequency, front_psd, orders * chopping_frequency)
-    folded = np.sum(weights * densities) + (1 - weights.sum()) * densities[-1]
+    folded = _folded(frequency, front_psd, chopping_frequency, harmonics)
 
     # cascodes averaged over the band
     grid = np.geomspace(low, high, 2001)
@@ -218,6 +227,18 @@ def chopped_noise(frequency, front_psd, back_psd, chopping_frequency, band=(10.0
     baseband = np.sum(np.diff(grid) * (back[1:] + back[:-1]) / 2) / (high - low)
 
     return math.sqrt(folded + baseband)
+
+
+def chopped_density(frequency, front_psd, back_psd, chopping_frequency, points, harmonics=9):
+    """Chopped input-referred density in V/rtHz at each point: the folded front part, flat, and the back part there."""
+    frequency, front_psd, back_psd = _chopped_psds(frequency, front_psd, back_psd)
+    points = np.asarray(points, dtype=float)
+    if harmonics < 1 or points.size < 1 or not np.all(np.isfinite(points)):
+        raise ValueError("bad points or harmonics")
+    if frequency[0] > points.min() or frequency[-1] < max(points.max(), harmonics * chopping_frequency):
+        raise ValueError(f"grid {frequency[0]} to {frequency[-1]} Hz misses the points or the harmonics")
+    folded = _folded(frequency, front_psd, chopping_frequency, harmonics)
+    return np.sqrt(folded + _loglog(frequency, back_psd, points))
 
 
 def phase_margin(frequency, loop_gain):

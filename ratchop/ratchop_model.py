@@ -125,6 +125,11 @@ class Model:
         front, back = self.noise_psd(frequency, ota_front, ota_back)
         return measure.chopped_noise(frequency, front, back, self.chopping_frequency, BAND, HARMONICS)
 
+    def noise_density(self, points, frequency, ota_front, ota_back):
+        """Chopped input-referred density in V/rtHz at each of the points."""
+        front, back = self.noise_psd(frequency, ota_front, ota_back)
+        return measure.chopped_density(frequency, front, back, self.chopping_frequency, points, HARMONICS)
+
 
 # COMMON MODE
 
