@@ -4,7 +4,9 @@
 #   make layout the GDS of the drawn core, build/layout/core.gds
 #   make crossings  the block benches and start-up at every crossing of the ranges (records)
 #   make flow   the logic through the stock OpenROAD flow, into build/flow
+#   make records-model  the model curves at three corners (records), then the datasheet plots
 PYTHON ?= python3
+PLOT_PYTHON ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIG := signoff/ratchop.toml
 TYPICAL := tt_27C_1v80
@@ -16,7 +18,7 @@ CTRL_SP := build/ctrl/ratchop_ctrl.sp
 CTRL_V := build/ctrl/ratchop_ctrl.v
 CORE_GDS := build/layout/core.gds
 
-.PHONY: all build layout typical test crossings flow clean
+.PHONY: all build layout typical test crossings flow records-model plots clean
 
 all: typical
 
@@ -56,6 +58,26 @@ crossings: build
 # The stock flow and the timing of the routed logic at the slow and fast corners
 flow:
 	$(PYTHON) -m ratchop.flow_bench build/flow
+
+# Model curves: one block bench at each corner, its runs one after the other,
+# the corners side by side (about 2 minutes).
+MODEL_CORNERS := tt_27C_1v80 ss_n40C_1v62 ff_85C_1v98
+MODEL_RUNS := $(addprefix model-,$(MODEL_CORNERS))
+
+records-model: build
+	$(MAKE) -k -j3 $(MODEL_RUNS)
+	$(MAKE) plots
+
+.PHONY: $(MODEL_RUNS)
+$(MODEL_RUNS): model-%:
+	$(SIGNOFF) sim records/ratchop_records.toml model_curves --corner $* --out build/records/model_$*
+
+# Datasheet plots: the model curves from build/records, the core from its GDS.
+# The fullscale and startup plots need a sign-off run's folders (FULLSCALE, STARTUP).
+plots:
+	$(PLOT_PYTHON) scripts/plots.py --model build/records $(if $(FULLSCALE),--fullscale $(FULLSCALE)) \
+		$(if $(STARTUP),--startup $(STARTUP)) doc/plots
+	$(PYTHON) scripts/plot_layout.py $(CORE_GDS) doc/plots/core_layout.png
 
 clean:
 	rm -rf build

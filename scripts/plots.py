@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the waveform files of signoff sim runs.
+"""Datasheet plots from the files of signoff sim runs.
 
-usage: plots.py FULLSCALE_DIR STARTUP_DIR OUT_DIR
+usage: plots.py [--fullscale DIR] [--startup DIR] [--model DIR] OUT_DIR
+
+DIR of --model holds the folders of make records-model, one a corner.
 """
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -14,6 +17,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ratchop import measure, post  # noqa: E402
+from ratchop.model_records import read_csv  # noqa: E402
+
+CORNERS = ("tt_27C_1v80", "ss_n40C_1v62", "ff_85C_1v98")
+MODEL_LABEL = "model, core extracted"
 
 
 def fullscale(folder, out, label):
@@ -51,14 +58,86 @@ def startup(folder, out, label):
     figure.savefig(out, dpi=80)
 
 
+# MODEL CURVES
+
+def model_tables(folder, name, columns):
+    """One CSV of the model_curves bench at each corner; a missing corner fails."""
+    tables = {}
+    for corner in CORNERS:
+        path = Path(folder) / f"model_{corner}" / "spec" / "model_curves" / corner / name
+        tables[corner] = read_csv(path, columns)
+    return tables
+
+
+def gain_frequency(folder, out):
+    tables = model_tables(folder, "gain.csv", ["frequency_hz", "gain_db", "phase_deg"])
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner, table in tables.items():
+        magnitude.semilogx(table["frequency_hz"], table["gain_db"], linewidth=1, label=corner)
+        phase.semilogx(table["frequency_hz"], table["phase_deg"], linewidth=1, label=corner)
+    magnitude.set_ylabel("gain (dB)")
+    magnitude.set_title(f"Gain against frequency, {MODEL_LABEL}")
+    phase.set_xlabel("frequency (Hz)")
+    phase.set_ylabel("phase (deg)")
+    for axis in (magnitude, phase):
+        axis.grid(True, which="both", alpha=0.3)
+    magnitude.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def noise_density(folder, out):
+    tables = model_tables(folder, "noise.csv", ["frequency_hz", "density_nv"])
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner, table in tables.items():
+        axis.semilogx(table["frequency_hz"], table["density_nv"], linewidth=1, label=corner)
+    axis.set_ylim(bottom=0)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.set_title(f"Input noise density, {MODEL_LABEL}")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def ripple_code(folder, out):
+    tables = model_tables(folder, "ripple.csv", ["code", "ripple_mv"])
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner, table in tables.items():
+        axis.plot(table["code"], table["ripple_mv"], marker=".", linewidth=1, label=corner)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("ripple, peak-to-peak (mV)")
+    axis.set_title(f"Ripple against trim code, {MODEL_LABEL}")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def main(argv):
-    if len(argv) != 4:
-        sys.exit(__doc__.strip())
-    out = Path(argv[3])
+    parser = argparse.ArgumentParser(usage=__doc__.strip().split("\n")[2].removeprefix("usage: "))
+    parser.add_argument("--fullscale")
+    parser.add_argument("--startup")
+    parser.add_argument("--model")
+    parser.add_argument("out")
+    options = parser.parse_args(argv[1:])
+    if not (options.fullscale or options.startup or options.model):
+        parser.error("nothing to draw")
+    out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
-    fullscale(argv[1], out / "fullscale.png", "tt_27C_1v80, core extracted")
-    startup(argv[2], out / "startup.png", "tt_27C_1v80, core extracted")
+    if options.fullscale:
+        fullscale(options.fullscale, out / "fullscale.png", "tt_27C_1v80, core extracted")
+    if options.startup:
+        startup(options.startup, out / "startup.png", "tt_27C_1v80, core extracted")
+    if options.model:
+        gain_frequency(options.model, out / "gain_frequency.png")
+        noise_density(options.model, out / "noise_density.png")
+        ripple_code(options.model, out / "ripple_code.png")
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    try:
+        main(sys.argv)
+    except (ValueError, KeyError, OSError) as error:
+        sys.exit(f"plots: {error}")
