@@ -59,13 +59,16 @@ crossings: build
 flow:
 	$(PYTHON) -m ratchop.flow_bench build/flow
 
-# Model curves: one block bench at each corner, its runs one after the other,
-# the corners side by side (about 2 minutes).
+# Model curves: the block runs at five output levels for each corner, one
+# after the other, the corners side by side (about 6 minutes). Two mismatch
+# samples at tt_27C_1v80 follow for the ripple against code (5 more).
 MODEL_CORNERS := tt_27C_1v80 ss_n40C_1v62 ff_85C_1v98
 MODEL_RUNS := $(addprefix model-,$(MODEL_CORNERS))
+MODEL_SAMPLES := build/records/samples_$(TYPICAL)
 
 records-model: build
 	$(MAKE) -k -j3 $(MODEL_RUNS)
+	$(SIGNOFF) sim records/ratchop_records.toml model_curves --corner $(TYPICAL) --samples 2 --out $(MODEL_SAMPLES)
 	$(MAKE) plots
 
 .PHONY: $(MODEL_RUNS)
@@ -75,8 +78,8 @@ $(MODEL_RUNS): model-%:
 # Datasheet plots: the model curves from build/records, the core from its GDS.
 # The fullscale and startup plots need a sign-off run's folders (FULLSCALE, STARTUP).
 plots:
-	$(PLOT_PYTHON) scripts/plots.py --model build/records $(if $(FULLSCALE),--fullscale $(FULLSCALE)) \
-		$(if $(STARTUP),--startup $(STARTUP)) doc/plots
+	$(PLOT_PYTHON) scripts/plots.py --model build/records --samples $(MODEL_SAMPLES) \
+		$(if $(FULLSCALE),--fullscale $(FULLSCALE)) $(if $(STARTUP),--startup $(STARTUP)) doc/plots
 	$(PYTHON) scripts/plot_layout.py $(CORE_GDS) doc/plots/core_layout.png
 
 clean:

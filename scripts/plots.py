@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Datasheet plots from the files of signoff sim runs.
 
-usage: plots.py [--fullscale DIR] [--startup DIR] [--model DIR] OUT_DIR
+usage: plots.py [--fullscale DIR] [--startup DIR] [--model DIR [--samples DIR]] OUT_DIR
 
-DIR of --model holds the folders of make records-model, one a corner.
+DIR of --model holds the folders of make records-model, one a corner, and
+DIR of --samples the folder of its mismatch samples at tt_27C_1v80.
 """
 
 import argparse
@@ -101,11 +102,17 @@ def noise_density(folder, out):
     figure.savefig(out, dpi=80)
 
 
-def ripple_code(folder, out):
+def ripple_code(folder, samples, out):
     tables = model_tables(folder, "ripple.csv", ["code", "ripple_mv"])
+    runs = sorted((Path(samples) / "spec" / "model_curves").glob(f"{CORNERS[0]}_sample_*")) if samples else []
+    if samples and not runs:
+        raise ValueError(f"{samples}: no sample runs")
+    for run in runs:
+        tables[run.name.replace("_sample_", ", sample ")] = read_csv(run / "ripple.csv", ["code", "ripple_mv"])
     figure, axis = plt.subplots(figsize=(6, 3.5))
-    for corner, table in tables.items():
-        axis.plot(table["code"], table["ripple_mv"], marker=".", linewidth=1, label=corner)
+    for name, table in tables.items():
+        style = "--" if "sample" in name else "-"
+        axis.plot(table["code"], table["ripple_mv"], style, marker=".", linewidth=1, label=name)
     axis.set_xlabel("trim code")
     axis.set_ylabel("ripple, peak-to-peak (mV)")
     axis.set_title(f"Ripple against trim code, {MODEL_LABEL}")
@@ -120,10 +127,13 @@ def main(argv):
     parser.add_argument("--fullscale")
     parser.add_argument("--startup")
     parser.add_argument("--model")
+    parser.add_argument("--samples")
     parser.add_argument("out")
     options = parser.parse_args(argv[1:])
     if not (options.fullscale or options.startup or options.model):
         parser.error("nothing to draw")
+    if options.samples and not options.model:
+        parser.error("--samples goes with --model")
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     if options.fullscale:
@@ -133,7 +143,7 @@ def main(argv):
     if options.model:
         gain_frequency(options.model, out / "gain_frequency.png")
         noise_density(options.model, out / "noise_density.png")
-        ripple_code(options.model, out / "ripple_code.png")
+        ripple_code(options.model, options.samples, out / "ripple_code.png")
 
 
 if __name__ == "__main__":
