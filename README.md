@@ -69,6 +69,7 @@ make test       # the test command: build, then the unit tests
 make layout     # draw the core, build/layout/core.gds
 make crossings  # the block benches and the start-up at every crossing of the ranges (records, about 90 CPU minutes)
 make flow       # the logic through the stock OpenROAD flow and its timing at two corners, build/flow (about a minute)
+make records-model  # the model curves at three corners and two samples, then the datasheet plots (records, about 11 minutes)
 ```
 
 The project needs the sign-off tool `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/ratchop.toml` runs every bench at every corner and judges the figures against the specification, `signoff run signoff/core.toml` checks the drawn core (DRC, LVS, extraction and its own row), and `signoff run signoff/crossings.toml` holds the crossing of the ranges that is kept as a row. The last line of each is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that all that failed is on the pending list. `.ci/run` installs what the tests use, runs `make test`, runs `signoff run` on each configuration in `signoff/` side by side, and prints the pending list.
@@ -122,6 +123,21 @@ Runs too long or too rare for CI are configured in `records/ratchop_records.toml
 | the same | ff_85C_1v98 | 0.13 to 17.2 uV |
 | `signoff sim records/crossings.toml trim --samples 10` (code chosen at tt_27C_1v80, ripple after trim at the crossing) | ss_n40C_1v62_rclow | failed in 1 of 10 samples: sample 8 stopped with rst high again at 12.70 us, the solver upset of the note on the logic and the time step. The other nine give 0.82 to 21.0 mV of ripple after trim (limit 50 mV) |
 | the same | ff_85C_1v98_rchigh | 0.33 to 10.1 mV, codes -6 to 1 |
+
+### Model curves
+
+`make records-model` runs `signoff sim records/ratchop_records.toml model_curves --corner C --out build/records/model_C` at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98 side by side, then the same bench at tt_27C_1v80 with `--samples 2`, and draws the datasheet's curves. The bench (`ratchop/model_records.py`) builds the model from the block runs of `bench/model_block.sp`, with the core extracted, at the run's corner. It builds it once with the outputs at mid-rail and once for each held output difference of ±200 and ±400 mV, for the linearity. Every figure below comes from the model. The run of `make records-model` on this commit passed at every corner and sample.
+
+| Figure (model) | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | tt_27C_1v80, samples 1 and 2 |
+|---|---|---|---|---|
+| model_gain_db, 1 kHz | 39.982 | 39.926 | 39.970 | 39.975 to 39.985 |
+| model_bandwidth_khz | 28.32 | 23.70 | 33.89 | 27.56 to 28.23 |
+| model_loop_gain_min, over ±400 mV | 64.37 | 51.73 | 79.26 | 62.84 to 64.41 |
+| linearity_error_ppm, ±4 mV, of 400 mV | 1.39 | 133.7 | 3.75 | 1.88 to 2.83 |
+| model_noise_nv, 10 Hz to 1 kHz | 23.80 | 22.91 | 26.66 | 24.06 to 24.37 |
+| ripple_code, ripple_min_mv | 0, 0.012 | 0, 0.014 | 0, 0.012 | 1, 3.87 and -2, 10.4 |
+
+The whole target took 11 min 19 s of wall time (23.5 CPU minutes) with other runs on the machine, 5 to 6 minutes for the three corners side by side and about 5 for the two samples. The largest linearity error, at ss_n40C_1v62, follows the feedback chopper's time constant, which falls from 77.9 ns at zero output to 76.3 ns at ±400 mV. The loop gain changes by only 0.2% over the same range.
 
 ### Crossings
 

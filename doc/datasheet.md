@@ -54,13 +54,47 @@ The gain row (39.5 to 40.5 dB) holds for arms up to 5 kOhm, and 10 kOhm misses i
 
 The supported arm range is therefore 0 to 5 kOhm.
 
-## Curves
+## Typical curves
+
+The gain, noise and ripple curves are drawn from the model of the amplifier, which is built at each corner from held-phase block runs of the whole circuit (operating point, terminal .ac sweeps and .noise, core extracted). They come from the `model_curves` bench of `records/ratchop_records.toml` at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98, run by `make records-model`. The transient curves are from the sign-off run. Every plot is drawn by `scripts/plots.py`, except the layout.
+
+| Model figure | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|
+| Gain at 1 kHz | 39.98 dB | 39.93 dB | 39.97 dB |
+| Bandwidth, -3 dB | 28.3 kHz | 23.7 kHz | 33.9 kHz |
+| Loop gain, lowest over ±400 mV output | 64.4 | 51.7 | 79.3 |
+| Linearity error over ±4 mV, of 400 mV full scale | 1.4 ppm | 134 ppm | 3.7 ppm |
+| Input noise, 10 Hz to 1 kHz | 23.8 nV/rtHz | 22.9 nV/rtHz | 26.7 nV/rtHz |
+
+The linearity comes from block runs with the outputs held 0, ±200 and ±400 mV apart. The gain at each level is taken as the slope of the transfer curve there, and the curve is integrated over the input and compared with its best straight line. At ss_n40C_1v62 the feedback chopper's time constant falls from 77.9 ns at zero output to 76.3 ns at ±400 mV, so the gain drops by 0.08% towards full scale, while the loop gain changes by only 0.2%.
+
+### Gain against frequency
+
+![Gain against frequency, model](plots/gain_frequency.png)
+
+Model gain at the three corners from the `model_curves` runs, core extracted. The curve is the model's baseband response, one pole at the closed-loop bandwidth. Above a few tens of kHz the chopped circuit folds the signal about the clock, so an input tone there does not give this gain.
+
+### Output from enable
 
 ![Full-scale output from enable](plots/fullscale.png)
 
 ![Start-up from enable](plots/startup.png)
 
-Both curves are from the tt_27C_1v80 runs of the `fullscale` and `startup` benches in the same sign-off run, core extracted, drawn by `scripts/plots.py`.
+Both curves are from the tt_27C_1v80 runs of the `fullscale` and `startup` benches in the sign-off run of the characteristics table, whole circuit with the core extracted.
+
+### Noise density
+
+![Input noise density, model](plots/noise_density.png)
+
+Chopped input-referred density at the three corners from the `model_curves` runs, core extracted. The devices ahead of the folding chopper (input pair, tail, sinks, sources, trim DAC, bias resistors and input switches) are folded from the odd harmonics of the clock and give the flat part. The devices behind it (cascodes, boosters, CMFB and bias) are added at each frequency, and their flicker noise gives the rise at low frequency, largest at ff_85C_1v98. The band averages are those of the table above.
+
+### Ripple against trim code
+
+![Ripple against trim code, model](plots/ripple_code.png)
+
+Peak-to-peak differential ripple at the chopping frequency for each code on the ripple model, from the `model_curves` runs, core extracted. The corner runs have no mismatch, so the offset current is nearly zero and code 0 gives the least ripple (about 12 uV) at every corner. The dashed curves are the first two mismatch samples at tt_27C_1v80 (`--samples 2`), whose least ripple is 3.9 mV at code 1 and 10.4 mV at code -2. Each code moves the ripple by one DAC step through the closed-loop output capacitance, about 21 mV at tt_27C_1v80.
+
+### Layout of the core
 
 ![Layout of the core](plots/core_layout.png)
 
