@@ -9,7 +9,7 @@ from . import held, measure, post, runs
 from .ratchop_model import Model, Side, cmrr
 
 CASES = {1: 0, 2: 3}  # phase: case of the block deck at code 0
-DRIVES = ("inp", "inn", "vgp", "vgn", "outp", "outn", "cm")
+DRIVES = ("ind", "inc", "vgd", "vgc", "outd")  # terminal pairs driven apart (d) or together (c)
 PROBES = ("i(vop)", "i(von)", "i(vminp)", "i(vminn)", "i(vmvgp)", "i(vmvgn)", "v(inp)", "v(inn)",
           "v(xdut.ap)", "v(xdut.an)", "v(outp)", "v(outn)", "v(xdut.xcaps.bfp)", "v(xdut.xcaps.bfn)")
 HIGH = 100e3  # capacitances, at the chopping frequency
@@ -76,64 +76,59 @@ def block_currents(values):
     return chopped["zero"], step
 
 
-def differential(sweeps, point, drive, probe):
-    """Response of a probe pair (p, n) to a differential unit drive of a drive pair."""
-    (frequency, positive), (_, negative) = sweeps[drive + "p"], sweeps[drive + "n"]
-
-    def value(table, name):
-        return at(frequency, table[name], point)
-
-    probe_p, probe_n = probe
-    return ((value(positive, probe_p) - value(negative, probe_p))
-            - (value(positive, probe_n) - value(negative, probe_n))) / 2
+def response(sweeps, drive, point, positive, negative=None):
+    """A probe, or the difference of two, at one frequency of one drive's sweep."""
+    frequency, table = sweeps[drive]
+    value = at(frequency, table[positive], point)
+    return value - at(frequency, table[negative], point) if negative else value
 
 
 def phase_terms(sweeps, rarm):
-    """Terminal figures of one held phase."""
+    """Terminal figures of one held phase, per side in differential mode.
+
+    A differential drive moves each terminal of its pair by half a volt, so a
+    difference of the two sides' currents is a per-side admittance.
+    """
     omega = 2 * math.pi * HIGH
-    outputs = ("i(vop)", "i(von)")
-    grounds = ("i(vmvgp)", "i(vmvgn)")
     terms = {}
 
-    forward = differential(sweeps, LOW, "vg", outputs)
-    terms["gm"] = abs(forward.real)
-    terms["ctot"] = differential(sweeps, HIGH, "vg", grounds).imag / omega
-    terms["cfb"] = abs(differential(sweeps, HIGH, "out", grounds).imag) / omega
+    # virtual grounds apart
+    terms["gm"] = abs(response(sweeps, "vgd", LOW, "i(vop)", "i(von)").real)
+    terms["ctot"] = response(sweeps, "vgd", HIGH, "i(vmvgp)", "i(vmvgn)").imag / omega
+    terms["rb"] = 1 / response(sweeps, "vgd", sweeps["vgd"][0][0], "i(vmvgp)", "i(vmvgn)").real
 
+    # outputs apart
     # The output sources take current out of the node, so the admittance is the negative.
-    terms["gout"] = -differential(sweeps, LOW, "out", outputs).real
-    terms["cout"] = -differential(sweeps, HIGH, "out", outputs).imag / omega
+    terms["gout"] = -response(sweeps, "outd", LOW, "i(vop)", "i(von)").real
+    terms["cout"] = -response(sweeps, "outd", HIGH, "i(vop)", "i(von)").imag / omega
+    terms["cfb"] = abs(response(sweeps, "outd", HIGH, "i(vmvgp)", "i(vmvgn)").imag) / omega
+    ratio = 1 / response(sweeps, "outd", HIGH, "v(xdut.xcaps.bfp)", "v(xdut.xcaps.bfn)")
+    terms["tau_fb"] = ratio.imag / (omega * ratio.real)
 
-    impedance = 1 / differential(sweeps, HIGH, "in", ("i(vminp)", "i(vminn)"))
+    # inputs apart
+    impedance = 1 / response(sweeps, "ind", HIGH, "i(vminp)", "i(vminn)")
     terms["ron_in"] = impedance.real
     plate = -1 / (omega * impedance.imag)
     terms["tau_in"] = (rarm + terms["ron_in"]) * plate
-    charge = differential(sweeps, HIGH, "in", grounds)
-    terms["cin"] = abs((charge / differential(sweeps, HIGH, "in", ("v(xdut.ap)", "v(xdut.an)"))).imag) / omega
+    charge = response(sweeps, "ind", HIGH, "i(vmvgp)", "i(vmvgn)")
+    terms["cin"] = abs((charge / response(sweeps, "ind", HIGH, "v(xdut.ap)", "v(xdut.an)")).imag) / omega
 
-    ratio = 1 / differential(sweeps, HIGH, "out", ("v(xdut.xcaps.bfp)", "v(xdut.xcaps.bfn)"))
-    terms["tau_fb"] = ratio.imag / (omega * ratio.real)
-
-    frequency, common = sweeps["cm"]
+    # common mode
+    frequency, common = sweeps["vgc"]
     terms["conversion"] = at(frequency, common["i(vop)"] - common["i(von)"], COMMON_MODE)
     terms["sides"] = [side_terms(sweeps, side) for side in "pn"]
     return terms
 
 
 def side_terms(sweeps, side):
-    """One side's Cin, total capacitance and Rb from its own single-ended drives."""
+    """One side's Cin, total capacitance and Rb, with both sides driven together."""
     omega = 2 * math.pi * HIGH
     ground = f"i(vmvg{side})"
-    frequency, own = sweeps[f"vg{side}"]
-    admittance_high = at(frequency, own[ground], HIGH)
-    admittance_low = at(frequency, own[ground], frequency[0])
-    charges = []
-    for drive in ("inp", "inn"):
-        frequency, table = sweeps[drive]
-        charges.append(at(frequency, table[ground], HIGH) / at(frequency, table[f"v(xdut.a{side})"], HIGH)
-                       if abs(at(frequency, table[f"v(xdut.a{side})"], HIGH)) > 0.5 else 0j)
-    cin = max(abs(charge.imag) for charge in charges) / omega
-    return Side(cin=cin, ctot=admittance_high.imag / omega, rb=1 / admittance_low.real)
+    frequency = sweeps["vgc"][0]
+    charge = response(sweeps, "inc", HIGH, ground) / response(sweeps, "inc", HIGH, f"v(xdut.a{side})")
+    return Side(cin=abs(charge.imag) / omega,
+                ctot=response(sweeps, "vgc", HIGH, ground).imag / omega,
+                rb=1 / response(sweeps, "vgc", frequency[0], ground).real)
 
 
 def ota_noise(folder, case, netlist):
@@ -180,12 +175,16 @@ def cmfb_load(folder):
 
 # MODEL
 
-def build(folder, header, netlist, temperature, rarm=500.0, params=""):
-    """Block runs, then the model and what the CMRR needs besides."""
+def build(folder, header, netlist, temperature, rarm=500.0, params="", noise=True):
+    """Block runs, then the model and what the CMRR needs besides.
+
+    params are extra parameter words for the block decks (vodc=0.2). Without
+    noise the model carries no noise densities, which the trim does not need.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = runs.compose(runs.ROOT / "bench/model_block.sp", header, netlist, f".param rarm={rarm} " + params
-                        if params else f".param rarm={rarm}")
+    extra = f".param {params}" if params else ""
+    text = runs.compose(runs.ROOT / "bench/model_block.sp", header, netlist, extra)
     values = measure.printed_values(runs.simulate(folder, "block", text), BLOCK_FIGURES)
     offset, step = block_currents(values)
 
@@ -199,33 +198,36 @@ def build(folder, header, netlist, temperature, rarm=500.0, params=""):
         sweeps = {drive: read_sweep(folder / f"ac_{case}_{drive}.txt") for drive in DRIVES}
         phases.append(phase_terms(sweeps, rarm))
     mean = {name: sum(phase[name] for phase in phases) / len(phases)
-            for name in ("gm", "ctot", "cfb", "gout", "cout", "ron_in", "tau_in", "cin", "tau_fb")}
-    rb = sum(side.rb for phase in phases for side in phase["sides"]) / (2 * len(phases))
-    model = Model(offset_current=offset, step=step, gcmfb=gcmfb, rb=rb, temperature=temperature + 273.15, **mean)
-
-    noise = [ota_noise(folder, case, netlist) for case in CASES.values()]
-    frequency = noise[0][0]
-    if any(part[0].shape != frequency.shape or not np.allclose(part[0], frequency) for part in noise):
-        raise ValueError("the phases' noise runs differ in frequency")
-    front = sum(part[1] for part in noise) / len(noise)
-    back = sum(part[2] for part in noise) / len(noise)
+            for name in ("gm", "ctot", "cfb", "gout", "cout", "ron_in", "tau_in", "cin", "tau_fb", "rb")}
+    model = Model(offset_current=offset, step=step, gcmfb=gcmfb, temperature=temperature + 273.15, **mean)
 
     sides = [Side(*(sum(getattr(phase["sides"][index], name) for phase in phases) / len(phases)
                     for name in ("cin", "ctot", "rb"))) for index in (0, 1)]
     # The conversion that no chopper reverses is the same in both held phases.
     conversion = sum(phase["conversion"] for phase in phases) / len(phases)
-    return {"model": model, "values": values, "noise": (frequency, front, back), "sides": sides,
-            "conversion": conversion}
+    built = {"model": model, "values": values, "sides": sides, "conversion": conversion}
+
+    if noise:
+        text = runs.compose(runs.ROOT / "bench/model_noise.sp", header, netlist, extra)
+        runs.simulate(folder, "noise", text)
+        spectra = [ota_noise(folder, case, netlist) for case in CASES.values()]
+        frequency = spectra[0][0]
+        if any(part[0].shape != frequency.shape or not np.allclose(part[0], frequency) for part in spectra):
+            raise ValueError("the phases' noise runs differ in frequency")
+        built["noise"] = (frequency, sum(part[1] for part in spectra) / len(spectra),
+                          sum(part[2] for part in spectra) / len(spectra))
+    return built
 
 
 def model_figures(built):
     model = built["model"]
-    frequency, front, back = built["noise"]
-    return {"model_gain_db": 20 * math.log10(abs(model.gain(post.SIGNAL_FREQUENCY))),
-            "model_bandwidth_khz": model.bandwidth / 1e3,
-            "model_loop_gain": model.loop_gain,
-            "model_ripple_mv": model.ripple(0) * 1e3,
-            "model_noise_nv": model.noise(frequency, front, back) * 1e9}
+    figures = {"model_gain_db": 20 * math.log10(abs(model.gain(post.SIGNAL_FREQUENCY))),
+               "model_bandwidth_khz": model.bandwidth / 1e3,
+               "model_loop_gain": model.loop_gain,
+               "model_ripple_mv": model.ripple(0) * 1e3}
+    if "noise" in built:
+        figures["model_noise_nv"] = model.noise(*built["noise"]) * 1e9
+    return figures
 
 
 def transistor_amplitude(folder, header, netlist):
@@ -250,7 +252,8 @@ def main(argv):
     temperature = float(os.environ["SIGNOFF_TEMP"])
     rarm = float(os.environ.get("SIGNOFF_RARM") or 500.0)
 
-    built = build(folder, header, netlist, temperature, rarm)
+    # The model's gain alone and the CMRR need no noise runs.
+    built = build(folder, header, netlist, temperature, rarm, noise=(mode == "model"))
     model = built["model"]
     figures = model_figures(built)
 

@@ -130,7 +130,7 @@ def curves(folder, header, netlist, temperature, levels=LEVELS):
     models = {0.0: model}
     for level in levels:
         models[level] = model_bench.build(folder / f"level_{level:+g}", header, netlist, temperature,
-                                          params=f"vodc={level:g}")["model"]
+                                          params=f"vodc={level:g}", noise=False)["model"]
     order = sorted(models)
     write_csv(folder / "levels.csv", {
         "level_v": order,

@@ -30,7 +30,7 @@ def main(argv):
     # MODEL AT THE TRIM CONDITION
     # The code is chosen at tt_27C_1v80 for every corner, with the sample's own mismatch.
     condition = runs.trim_header(seed, runs.has_mismatch(header), runs.spice_options(header))
-    built = model_bench.build(folder / "model", condition, netlist, TRIM_TEMPERATURE)
+    built = model_bench.build(folder / "model", condition, netlist, TRIM_TEMPERATURE, noise=False)
     model, block = built["model"], built["values"]
     if argv[1:] == ["block"]:
         print(f"offset_current_na = {model.offset_current * 1e9:.6g}")

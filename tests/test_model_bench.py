@@ -14,35 +14,39 @@ CIRCUIT = dict(gm=450e-6, ctot=12.4e-12, cfb=102e-15, gout=2e-9, cout=23e-12, ro
 def sweeps(circuit=CIRCUIT, cross=False):
     """Terminal responses of a symmetric linear half-circuit, as the block deck writes them.
 
-    With cross set, the feedback and input choppers connect each side to the
-    other one, as in the other phase.
+    A differential drive moves each terminal of its pair by half a volt. With
+    cross set, the feedback and input choppers connect each side to the other
+    one, as in the other phase.
     """
     c = circuit
     s = 2j * math.pi * FREQUENCY
     zero = np.zeros(FREQUENCY.size, dtype=complex)
+    sign = -1 if cross else 1
 
     def table(**probes):
         return FREQUENCY, {name: probes.get(name, zero) for name in model_bench.PROBES}
 
-    result = {}
-    for side, other, sign in (("p", "n", 1), ("n", "p", -1)):
-        feedback = other if cross else side
-        plate = other if cross else side
-        admittance = 1 / c["rb"] + s * c["ctot"]
-        result[f"vg{side}"] = table(**{"i(vop)": sign * c["gm"] / 2 + zero, "i(von)": -sign * c["gm"] / 2 + zero,
-                                       f"i(vmvg{side})": admittance})
-        divider = 1 / (1 + s * c["tau_fb"])
-        result[f"out{side}"] = table(**{f"i(vo{side})": -(c["gout"] + s * c["cout"]),
-                                        f"i(vmvg{feedback})": -s * c["cfb"],
-                                        f"v(out{side})": 1 + zero,
-                                        f"v(xdut.xcaps.bf{feedback})": divider})
-        node = (1 / (s * c["plate"])) / (c["ron"] + 1 / (s * c["plate"]))
-        result[f"in{side}"] = table(**{f"i(vmin{side})": 1 / (c["ron"] + 1 / (s * c["plate"])),
-                                       f"v(in{side})": 1 + zero,
-                                       f"v(xdut.a{plate})": node,
-                                       f"i(vmvg{plate})": -s * c["cin"] * node})
-    result["cm"] = table(**{"i(vop)": c["conversion"] / 2 + zero, "i(von)": -c["conversion"] / 2 + zero})
-    return result
+    ground = 1 / c["rb"] + s * c["ctot"]
+    divider = 1 / (1 + s * c["tau_fb"])
+    plate = 1 / (c["ron"] + 1 / (s * c["plate"]))
+    node = plate / (s * c["plate"])
+    return {
+        "vgd": table(**{"i(vop)": c["gm"] / 2 + zero, "i(von)": -c["gm"] / 2 + zero,
+                        "i(vmvgp)": ground / 2, "i(vmvgn)": -ground / 2}),
+        "vgc": table(**{"i(vop)": c["conversion"] / 2 + zero, "i(von)": -c["conversion"] / 2 + zero,
+                        "i(vmvgp)": ground, "i(vmvgn)": ground}),
+        "outd": table(**{"i(vop)": -(c["gout"] + s * c["cout"]) / 2, "i(von)": (c["gout"] + s * c["cout"]) / 2,
+                         "i(vmvgp)": -sign * s * c["cfb"] / 2, "i(vmvgn)": sign * s * c["cfb"] / 2,
+                         "v(outp)": 0.5 + zero, "v(outn)": -0.5 + zero,
+                         "v(xdut.xcaps.bfp)": sign * divider / 2, "v(xdut.xcaps.bfn)": -sign * divider / 2}),
+        "ind": table(**{"i(vminp)": plate / 2, "i(vminn)": -plate / 2,
+                        "v(inp)": 0.5 + zero, "v(inn)": -0.5 + zero,
+                        "v(xdut.ap)": sign * node / 2, "v(xdut.an)": -sign * node / 2,
+                        "i(vmvgp)": -sign * s * c["cin"] * node / 2, "i(vmvgn)": sign * s * c["cin"] * node / 2}),
+        "inc": table(**{"i(vminp)": plate, "i(vminn)": plate, "v(inp)": 1 + zero, "v(inn)": 1 + zero,
+                        "v(xdut.ap)": node, "v(xdut.an)": node,
+                        "i(vmvgp)": -s * c["cin"] * node, "i(vmvgn)": -s * c["cin"] * node}),
+    }
 
 
 @pytest.mark.parametrize("cross", [False, True])
@@ -58,6 +62,7 @@ def test_phase_terms_known_answer(cross):
     assert terms["cin"] == pytest.approx(10.2e-12, rel=1e-6)
     assert terms["tau_fb"] == pytest.approx(60e-9, rel=1e-6)
     assert terms["conversion"] == pytest.approx(3e-9)
+    assert terms["rb"] == pytest.approx(12.5e6, rel=1e-6)
     for side in terms["sides"]:
         assert side.cin == pytest.approx(10.2e-12, rel=1e-6)
         assert side.ctot == pytest.approx(12.4e-12, rel=1e-9)
@@ -66,7 +71,7 @@ def test_phase_terms_known_answer(cross):
 
 def test_phase_terms_missing_drive():
     result = sweeps()
-    del result["outn"]
+    del result["outd"]
     with pytest.raises(KeyError):
         phase_terms(result, rarm=500.0)
 
