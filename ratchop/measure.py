@@ -6,8 +6,8 @@ import numpy as np
 
 # WAVEFORM FILES
 
-def read_table(path, names):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_rows(path):
+    """Header words and the numbers below them, from a file of whitespace-separated columns."""
     try:
         with open(path) as file:
             lines = [line.split() for line in file if line.strip()]
@@ -16,8 +16,7 @@ def read_table(path, names):
     if not lines:
         raise ValueError(f"{path}: empty file")
 
-    header = [name.lower() for name in lines[0]]
-    rows = lines[1:]
+    header, rows = lines[0], lines[1:]
     if len(rows) < 2:
         raise ValueError(f"{path}: fewer than 2 rows")
     for number, row in enumerate(rows, start=2):
@@ -29,6 +28,13 @@ def read_table(path, names):
         raise ValueError(f"{path}: {error}") from error
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite value")
+    return header, data
+
+
+def read_table(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    header, data = read_rows(path)
+    header = [name.lower() for name in header]
 
     # wrdata prints 11 digits, so two points closer than that share a time
     # stamp. Such a repeat is dropped when its values agree; any other repeat

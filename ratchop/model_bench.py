@@ -27,25 +27,12 @@ DUTY_ERROR = 0.01  # CLK at 50.5 % or 49.5 %, the datasheet's limits
 
 def read_sweep(path):
     """Complex columns of an .ac wrdata file, by vector name, and the frequencies."""
-    try:
-        with open(path) as file:
-            lines = [line.split() for line in file if line.strip()]
-    except OSError as error:
-        raise ValueError(f"{path}: {error}") from error
-    if not lines:
-        raise ValueError(f"{path}: empty file")
-    header, rows = lines[0], lines[1:]
+    header, data = measure.read_rows(path)
     names = header[1::2]
     if len(header) < 3 or len(header) % 2 == 0 or header[0] != "frequency" or names != header[2::2]:
         raise ValueError(f"{path}: not a complex sweep")
-    if len(rows) < 2 or any(len(row) != len(header) for row in rows):
-        raise ValueError(f"{path}: rows do not match the header")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from error
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0) or data[0, 0] <= 0:
-        raise ValueError(f"{path}: non-finite value or frequencies not increasing")
+    if np.any(np.diff(data[:, 0]) <= 0) or data[0, 0] <= 0:
+        raise ValueError(f"{path}: frequencies not increasing")
     return data[:, 0], {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(names)}
 
 
