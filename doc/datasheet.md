@@ -2,7 +2,18 @@
 
 ratchop amplifies a resistive bridge by 40 dB for a microcontroller's ADC. The bridge is chopped at 100 kHz ahead of the 10 pF input capacitors, the folded-cascode OTA demodulates at its folding nodes, and the output is chopped again ahead of the 100 fF feedback capacitors, so the gain is the MIM ratio of 100. A static 5-bit current DAC at the folding nodes cancels the OTA offset current, so the trim holds from the first clock edge after enable and the macro can be duty-cycled.
 
-The input pair and the three choppers form one drawn block, the core, laid out in a common-centroid pattern (`layout/core.py`). Every figure below is from the whole circuit with that core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. Each figure names the run that made it.
+The input pair and the three choppers form one drawn block, the core, laid out in a common-centroid pattern (`layout/core.py`). Every transistor figure below is from the whole circuit with that core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. The model figures come from the Python model of the amplifier, whose parameters are taken from block runs of the same netlists at the same corner. Each figure names the run that made it and its source.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | analog input | bridge, ±4 mV differential, common mode near VDD/2 |
+| OUTP, OUTN | analog output | ±400 mV differential at full scale, common mode VDD/2 |
+| CLK | digital input | 100 kHz chopping clock |
+| EN | digital input | high to amplify, low for power-down |
+| TRIM0..TRIM4 | digital input | trim code, sign-magnitude, TRIM4 the sign |
 
 ## Operating conditions
 
@@ -18,6 +29,18 @@ The input pair and the three choppers form one drawn block, the core, laid out i
 | Load, each output to VSS | | 5 | | pF |
 
 CLK must run while EN is high. With the choppers frozen, a 1 mV input drives the outputs to the rails within about 1 ms (hand analysis, not simulated).
+
+## Sequencing
+
+| EN | rdy | pd | rst | ck | State |
+|---|---|---|---|---|---|
+| low | any | 1 | 1, asynchronous | low | off, leakage only |
+| high | low | 0 | 1 | low | bias starting, nodes held |
+| high | high | 0 | falls on the first rising CLK edge after EN and rdy are captured on a falling edge | running | amplifying |
+
+rdy is the bias block's ready flag. The two synchroniser flip-flops and the clock-gate latch are cleared asynchronously while EN or rdy is low, so a short EN pulse, a clock stopped during disable and power-up with EN tied high all end in a full reset. ck passes whole CLK pulses only.
+
+While rst is high the virtual grounds sit at vgcm, the outputs are shorted to VDD/2, the CMFB capacitors keep their working charge and all four input-chopper gates are on, so Cin holds no differential charge. At release the virtual-ground reset opens first and the input chopper starts one dead time later. The input then enters as a closed-loop step, and the output is within 0.1% of final 48 to 72 us after EN (start-up row below).
 
 ## Characteristics
 
@@ -122,9 +145,23 @@ Every current source of the OTA sits ahead of a chopper quad. The cascode booste
 
 ## Trim
 
-The code is chosen once in production with the inputs shorted. For each of the 31 codes the output ripple at the chopping frequency is taken from the ripple model, and the code of least ripple is set on TRIM0..TRIM4 (sign-magnitude, TRIM4 the sign). The `trim` bench runs this procedure for each mismatch sample at tt_27C_1v80, with the OTA offset current and the DAC step measured on transistors, and confirms the code with a whole-circuit run at each corner.
+The code is chosen once in production with the inputs shorted. The model is built from block runs of the part at tt_27C_1v80, and for each of the 31 codes it gives the output ripple at the chopping frequency, the residual offset current times half a clock period over the closed-loop output capacitance. The code of least ripple is set on TRIM0..TRIM4 and held at every corner. The `trim` bench runs this procedure for each mismatch sample and confirms the code with a whole-circuit run at each corner (ripple after trim in the table above).
 
 The DAC step is about 100 nA, and its reference goes as 1/R like the input pair's gm, so the step follows the offset current over temperature. Over 100 samples at tt_27C_1v80 the offset current has a sigma of 340.1 nA and the ±15 codes cover 4.5 sigma (record in the README).
+
+## Sequencing logic
+
+The logic (`rtl/ratchop_ctrl.sv`) maps onto ten cells of sky130_fd_sc_hd: two flip-flops, the clock-gate latch, six gates and a tie cell. It is simulated as transistors in every whole-circuit run, and checked on its own as RTL and as a routed block.
+
+| Check | Result |
+|---|---|
+| self-checking testbench in Icarus: every row of the sequencing table, EN and rdy pulses shorter than a period in either clock phase, rdy falling while running, the clock stopped during disable, whole ck pulses | 0 failures |
+| reset test in Icarus from an unknown state, every input driven | 0 unknown outputs |
+| stock OpenROAD flow (sky130hd), routed | 0 violations |
+| worst setup slack, slow and fast corners, 5% derate | 2.454 ns |
+| worst hold slack, the same | 0.181 ns |
+
+The figures are from the `logic` and `flow` benches of the sign-off run of the characteristics table.
 
 ## Known limits
 
@@ -132,3 +169,4 @@ The DAC step is about 100 nA, and its reference goes as 1/R like the input pair'
 - The noise figure is an estimate from .noise in a held phase, folded over the odd harmonics of the chopping frequency, because ngspice has no periodic noise analysis.
 - In the whole-circuit runs the transistor model of the sequencing logic can take its other state at a clock edge, an effect of the simulator's time steps (design notes). Every transient bounds its step at 50 ns and shunts every node with 100 GOhm, and every whole-circuit bench fails if rst rises again after its release, so such a run fails instead of printing a low figure.
 - Only the core is drawn. The other blocks are simulated as schematics with estimated wire loads.
+- The model's CMRR leaves out the charge that the input chopper's switches inject, and takes the CLK duty at its limit of 50.5%.
