@@ -25,12 +25,12 @@ The input pair and the three choppers are drawn as one common-centroid block, `c
 | function: the same at every corner | 377.6 to 423.7 mV | 397.4 mV | 394.1 mV | 397.2 mV |
 | gain at 1 kHz, 2 mV | 39.5 to 40.5 dB | 39.94 dB | 39.87 dB | 39.94 dB |
 | gain_margin (own row) | 39.7 to 40.3 dB | 39.94 dB | 39.87 dB | 39.94 dB |
-| gain_mismatch, 3 samples (own row) | 39.7 to 40.3 dB | | 39.87 dB | |
+| gain_mismatch, 3 samples (own row) | 39.7 to 40.3 dB | | 39.87 dB (39.869 to 39.873) | |
 | gain_bridge, 5 kOhm arms (own row) | 39.5 to 40.5 dB | | 39.69 dB | |
 | noise, 10 Hz to 1 kHz (estimate from .noise) | at most 40 nV/rtHz | 23.9 | 22.8 | 26.8 |
 | offset, untrimmed, 10 samples | at most 50 uV | 0.40 to 2.33 uV | 0.39 to 2.05 uV | 0.03 to 2.74 uV |
 | ripple_pretrim, 10 samples (stretch, no limit) | | 4.9 to 129 mV | 4.4 to 112 mV | 4.9 to 152 mV |
-| ripple after trim, 10 samples | at most 50 mV | 0.97 to 10.9 mV | 1.2 to 11.7 mV | 2.8 to 20.2 mV |
+| ripple after trim, 10 samples, code chosen on the model at tt_27C_1v80 | at most 50 mV | 0.97 to 10.5 mV | 1.2 to 29.7 mV | 2.8 to 14.9 mV |
 | startup, enable to 0.1% | at most 100 us | 57.5 to 61.5 us | 67.5 to 71.5 us | 47.5 to 51.5 us |
 | supply current | at most 200 uA | 91.8 uA | | |
 | powerdown current | at most 1 uA | | | 0.185 uA |
@@ -45,9 +45,15 @@ The input pair and the three choppers are drawn as one common-centroid block, `c
 | ctrl_ck_stopped_high, ck after EN falls with CLK high (own row) | at most 0.18 V | 13 nV | 15 nV | 106 nV |
 | cfb_coupling, core alone (`signoff/core.toml`) | at most 0.3 fF | 0 fF | 0 fF | 0 fF |
 | startup_rchigh, ff_85C_1v98 with high passives (`signoff/crossings.toml`) | at most 100 us | 71.5 us (at that crossing) | | |
-| model, cmrr rows | | not built, see `signoff/pending` | | |
+| model: model against transistors, output amplitude, 2 mV 1 kHz | at most 2% | 0.45% (199.6 against 198.7 mV) | 0.64% (198.3 against 197.0 mV) | 0.36% (199.3 against 198.6 mV) |
+| model_gain, model from block runs alone (own row) | 39.5 to 40.5 dB | 39.98 dB | 39.93 dB | 39.97 dB |
+| cmrr at 50 Hz, model with mismatch, 10 samples (stretch) | at least 110 dB | 127.2 to 145.1 dB | | |
+| logic_bench, failed checks of the Icarus testbench | 0 | 0 (4246 checks) | | |
+| logic_reset, unknown outputs after reset | 0 | 0 (54 checks) | | |
 
-All figures of `signoff/ratchop.toml` are from the run `signoff run signoff/ratchop.toml` of this commit on this machine (SIGNOFF OPEN, only the pending rows failing), except startup_rchigh, which comes from the crossings record below (the same bench, corner and netlists). signoff labels the rows "met on the schematic" because the blocks other than the core have no layout. The flow rows are in the next section. The three planted faults were caught: `clkgen_no_reset_hold` by clk_reset, `ota_boost_behind_chopper` by offset_hot, and `core_cross_swapped` by LVS in `signoff/core.toml`.
+All figures of `signoff/ratchop.toml` are from the run `signoff run signoff/ratchop.toml` of this commit on this machine (SIGNOFF PASS), and startup_rchigh from `signoff run signoff/crossings.toml` (SIGNOFF PASS) beside it. signoff labels the rows "met on the schematic" because the blocks other than the core have no layout. The model rows come from the model built from block runs at each corner, core extracted, and the model row also from one whole-circuit run. The flow rows are in the next section. The five planted faults were caught in those runs: `clkgen_no_reset_hold` by clk_reset (1.64 to 2.00 V), `ota_boost_behind_chopper` by offset_hot (up to 120.6 uV), `caps_two_feedback_units` by model_gain (34.17 to 34.25 dB), `ratchop_ctrl_sync_clear` by logic_bench (167 failed checks), and `core_cross_swapped` by LVS in `signoff/core.toml`.
+
+The ripple after trim at ss_n40C_1v62 reaches 29.7 mV in sample 2, whose offset current at the trim condition lies half a step from two codes (residual 48.8 nA with code -2, the one chosen, and -48.8 nA with code -3). At tt_27C_1v80 the model's ripple for the chosen code and the confirmed ripple on transistors agree within 1.5 mV in every sample (0.76 against 0.97 mV to 10.4 against 10.5 mV).
 
 ### Logic through the stock flow
 
@@ -59,7 +65,7 @@ The sequencing logic is placed and routed by the kit's stock OpenROAD flow (Open
 | flow_setup | at least 0 ns | 2.454 ns | 4.152 ns | 2.454 ns |
 | flow_hold | at least 0 ns | 0.574 ns | 0.181 ns | 0.181 ns |
 
-The corners are the kit's Liberty files, the nearest to the slow and fast corners of the specification. The figures are from `signoff sim signoff/ratchop.toml flow` on this commit, and `make flow` gave the same. The worst setup slack is the reset release, which must reach rst within 5 ns of the CLK edge. The worst hold slack is the clock-gate check on the AND gate that makes ck. The latch and that check are described in the design notes on the latch's borrowed time and on the gating check.
+The corners are the kit's Liberty files, the nearest to the slow and fast corners of the specification. The figures are from the `flow` bench of the sign-off run above, and `make flow` gave the same. The worst setup slack is the reset release, which must reach rst within 5 ns of the CLK edge. The worst hold slack is the clock-gate check on the AND gate that makes ck. The latch and that check are described in the design notes on the latch's borrowed time and on the gating check.
 
 ## Use
 
@@ -142,7 +148,7 @@ Runs too long or too rare for CI are configured in `records/ratchop_records.toml
 | Run | Corner | Result |
 |---|---|---|
 | `signoff sim records/ratchop_records.toml ramp` (whole circuit, supply ramp 0 to 1.62 V in 100 us, EN tied high, clock from 112.5 us, 4 mV DC input) | ss_n40C_1v62 | rst still high at the end of the ramp, rdy at 50 us, rst released at 122.5 us on the first rising CLK edge after capture, output 394.5 mV (average over 400 to 450 us), chopping-period averages within 0.1% of final from the period ending at 182.5 us |
-| `signoff sim records/ratchop_records.toml trim_block --samples 100` (offset current and DAC step at the trim condition) | tt_27C_1v80 | offset current sigma 340.1 nA, mean 4.8 nA, largest 1140.7 nA (sample 80, 3.4 sigma, code 10); step 101.1 nA on average (84.0 to 119.0 nA), so ±15 codes cover 4.5 sigma (3.7 at the smallest step) |
+| `signoff sim records/ratchop_records.toml trim_block --samples 100` (offset current and DAC step at the trim condition, from the model's block runs) | tt_27C_1v80 | offset current sigma 340.1 nA, mean 4.8 nA, largest 1140.9 nA (sample 80, 3.4 sigma, code 10); step 101.2 nA on average (84.0 to 119.0 nA), so ±15 codes cover 4.5 sigma (3.7 at the smallest step) |
 | `signoff sim records/ratchop_records.toml offset --samples 10 --at duty=0.495,0.505` | tt_27C_1v80 | untrimmed offset 0.27 to 17.1 uV over 20 runs (limit 50 uV) |
 | the same | ss_n40C_1v62 | 0.39 to 17.3 uV |
 | the same | ff_85C_1v98 | 0.13 to 17.2 uV |
@@ -195,7 +201,8 @@ Measured on this machine (8 cores). Every run uses Gear integration with a 50 ns
 | one whole-circuit run of 1.2 ms (`signoff sim` of the `fullscale` deck at tt_27C_1v80, one thread, with other runs on the machine) | 4 min 36 s, against 3 min 53 s with the former 200 ns bound in the same conditions |
 | `signoff run signoff/core.toml` | 8 s |
 | `signoff sim signoff/ratchop.toml flow` (stock flow on two cores and the timing at two corners) | 1 min 3 s |
-| `signoff run signoff/ratchop.toml`, all benches, corners, samples and faults, with the crossings and records running beside it (load near 18 on 8 cores) | 43 min 23 s |
+| one model build at a corner (`signoff sim signoff/ratchop.toml model_blocks --corner tt_27C_1v80`: held-phase block deck and CMFB transient) | 36 s |
+| `signoff run signoff/ratchop.toml`, all benches, corners, samples and faults, with `signoff/crossings.toml`, `signoff/core.toml` and a 100-sample record on two cores running beside it | 25 min 49 s (154 CPU minutes) |
 | `.ci/run` on a clean clone with an empty HOME, the three configurations side by side | 18 min 17 s |
 
 ## Repository

@@ -44,26 +44,31 @@ While rst is high the virtual grounds sit at vgcm, the outputs are shorted to VD
 
 ## Characteristics
 
-Figures from `signoff run signoff/ratchop.toml` on this machine, at the three corners of the specification, core extracted. Mismatch rows give the range over the fixed-seed samples.
+Figures from `signoff run signoff/ratchop.toml` on this machine (SIGNOFF PASS), at the three corners of the specification. "Transistors" is the whole circuit with the core extracted and the other blocks as schematics, "model" the Python model built from block runs of the same netlists at that corner. Mismatch rows give the range over the fixed-seed samples.
 
-| Parameter | Conditions | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | Limit |
-|---|---|---|---|---|---|
-| Output amplitude | 4 mV, 1 kHz, from enable | 397.4 mV | 394.1 mV | 397.2 mV | 377.6 to 423.7 mV |
-| Gain | 2 mV, 1 kHz, 500 Ohm arms | 39.94 dB | 39.87 dB | 39.94 dB | 39.5 to 40.5 dB |
-| Gain | the same, 3 samples | | 39.87 dB | | 39.7 to 40.3 dB (own row) |
-| Input noise | 10 Hz to 1 kHz, estimate from .noise | 23.9 nV/rtHz | 22.8 nV/rtHz | 26.8 nV/rtHz | 40 nV/rtHz max |
-| Offset, untrimmed | 10 samples | 0.40 to 2.33 uV | 0.39 to 2.05 uV | 0.03 to 2.74 uV | 50 uV max |
-| Offset, untrimmed | CLK duty 49.5% and 50.5%, 2 samples | 1.7 to 8.2 uV | | | 50 uV max |
-| Output ripple before trim | 10 samples, peak-to-peak differential | 4.9 to 129 mV | 4.4 to 112 mV | 4.9 to 152 mV | |
-| Output ripple after trim | 10 samples, code chosen at tt_27C_1v80 | 0.97 to 10.9 mV | 1.2 to 11.7 mV | 2.8 to 20.2 mV | 50 mV max |
-| Start-up | enable to 0.1% of final, ±4 mV DC | 57.5 to 61.5 us | 67.5 to 71.5 us | 47.5 to 51.5 us | 100 us max |
-| Ripple 100 us after enable | 4 mV DC | 5.9 mV | 4.5 mV | 6.7 mV | 50 mV max |
-| Supply current | enabled | 91.8 uA | | | 200 uA max |
-| Power-down current | EN low, clock running | | | 0.185 uA | 1 uA max |
-| Phase margin | held phase, worst of differential and common mode | 73.6 deg | 76.0 deg | 70.2 deg | 55 deg min |
-| Bias start-up | EN step and supply ramp | 4.5 us | 5.5 us | 3.9 us | 10 us max |
+| Parameter | Conditions | Source | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | Limit |
+|---|---|---|---|---|---|---|
+| Output amplitude | 4 mV, 1 kHz, from enable | transistors | 397.4 mV | 394.1 mV | 397.2 mV | 377.6 to 423.7 mV |
+| Gain | 2 mV, 1 kHz, 500 Ohm arms | transistors | 39.94 dB | 39.87 dB | 39.94 dB | 39.5 to 40.5 dB |
+| Gain | the same, 3 samples | transistors | | 39.87 dB | | 39.7 to 40.3 dB (own row) |
+| Gain | 1 kHz | model | 39.98 dB | 39.93 dB | 39.97 dB | 39.5 to 40.5 dB (own row) |
+| Model against transistors | output amplitude, 2 mV, 1 kHz | model and transistors | 0.45% | 0.64% | 0.36% | 2% max |
+| Bandwidth | -3 dB | model | 28.3 kHz | 23.7 kHz | 33.9 kHz | |
+| Input noise | 10 Hz to 1 kHz, estimate from .noise | transistors | 23.9 nV/rtHz | 22.8 nV/rtHz | 26.8 nV/rtHz | 40 nV/rtHz max |
+| Input noise | 10 Hz to 1 kHz | model | 23.8 nV/rtHz | 22.9 nV/rtHz | 26.7 nV/rtHz | |
+| Offset, untrimmed | 10 samples | transistors | 0.40 to 2.33 uV | 0.39 to 2.05 uV | 0.03 to 2.74 uV | 50 uV max |
+| Offset, untrimmed | CLK duty 49.5% and 50.5%, 2 samples | transistors | 1.7 to 8.2 uV | | | 50 uV max |
+| Output ripple before trim | 10 samples, peak-to-peak differential | transistors | 4.9 to 129 mV | 4.4 to 112 mV | 4.9 to 152 mV | |
+| Output ripple after trim | 10 samples, code chosen on the model at tt_27C_1v80 | transistors | 0.97 to 10.5 mV | 1.2 to 29.7 mV | 2.8 to 14.9 mV | 50 mV max |
+| CMRR | 50 Hz, 10 samples, CLK duty 50.5% | model | 127.2 to 145.1 dB | | | 110 dB min (stretch) |
+| Start-up | enable to 0.1% of final, ±4 mV DC | transistors | 57.5 to 61.5 us | 67.5 to 71.5 us | 47.5 to 51.5 us | 100 us max |
+| Ripple 100 us after enable | 4 mV DC | transistors | 5.9 mV | 4.5 mV | 6.7 mV | 50 mV max |
+| Supply current | enabled | transistors | 91.8 uA | | | 200 uA max |
+| Power-down current | EN low, clock running | transistors | | | 0.185 uA | 1 uA max |
+| Phase margin | held phase, worst of differential and common mode | transistors | 73.6 deg | 76.0 deg | 70.2 deg | 55 deg min |
+| Bias start-up | EN step and supply ramp | transistors | 4.5 us | 5.5 us | 3.9 us | 10 us max |
 
-The offset at the CLK duty limits over ten samples at every corner, the trim at the crossings of the passives, and every other crossing of the ranges are in the README's records.
+The offset at the CLK duty limits over ten samples at every corner, the trim at the crossings of the passives, and every other crossing of the ranges are in the README's records. The ripple after trim at ss_n40C_1v62 is highest for a sample whose offset current lies half a DAC step from two codes.
 
 ## Gain against bridge resistance
 
@@ -115,7 +120,7 @@ Chopped input-referred density at the three corners from the `model_curves` runs
 
 ![Ripple against trim code, model](plots/ripple_code.png)
 
-Peak-to-peak differential ripple at the chopping frequency for each code on the ripple model, from the `model_curves` runs, core extracted. The corner runs have no mismatch, so the offset current is nearly zero and code 0 gives the least ripple (about 12 uV) at every corner. The dashed curves are the first two mismatch samples at tt_27C_1v80 (`--samples 2`), whose least ripple is 3.9 mV at code 1 and 10.4 mV at code -2. Each code moves the ripple by one DAC step through the closed-loop output capacitance, about 21 mV at tt_27C_1v80.
+Peak-to-peak differential ripple at the chopping frequency for each code on the model, from the `model_curves` runs, core extracted. The corner runs have no mismatch, so the offset current is nearly zero and code 0 gives the least ripple (about 12 uV) at every corner. The dashed curves are the first two mismatch samples at tt_27C_1v80 (`--samples 2`), whose least ripple is 3.9 mV at code 1 and 10.4 mV at code -2. Each code moves the ripple by one DAC step through the closed-loop output capacitance, about 21 mV at tt_27C_1v80.
 
 ### Layout of the core
 
