@@ -114,7 +114,8 @@ Two requirements on the user follow from the design:
 
 `ratchop/ratchop_model.py` describes the amplifier as a differential half-circuit, one equation a quantity. Its parameters come from block runs at the corner being judged (`ratchop/model_bench.py`), made through the netlists that signoff supplies, so the core is simulated as extracted. The extracted core is flat, so nothing is read from device parameters inside it.
 
-- `bench/model_block.sp` holds the virtual grounds at vgcm and the outputs at mid-rail through sources, holds every chopper in one phase and then the other, and drives one terminal at a time in .ac (inputs, virtual grounds, outputs, then both virtual grounds together at 50 Hz). The terminal currents and node voltages give gm, the output conductance, Cin, Cfb with the coupling that is chopped with it, the total capacitance at each virtual ground and at each output, Rb, the input switch's resistance and the time constants of the input and feedback plates. The same deck gives the offset current and the DAC step in DC (codes 0 and +15), the OTA's common-mode conversion and the one-phase .noise of the OTA and core as a differential output current.
+- `bench/model_block.sp` (fixture `bench/model_fixture.sp`) holds the virtual grounds at vgcm and the outputs at mid-rail through sources, holds every chopper in one phase and then the other, and sweeps .ac with one drive at a time: the inputs apart and together, the virtual grounds apart and together, and the outputs apart. The terminal currents and node voltages give gm, the output conductance, Cin, Cfb with the coupling that is chopped with it, the total capacitance at the virtual grounds and at the outputs, Rb, the input switch's resistance, the time constants of the input and feedback plates, each side's Cin, capacitance and Rb for the common mode, and the OTA's common-mode conversion. The same deck gives the offset current and the DAC step in DC (codes 0 and +15).
+- `bench/model_noise.sp` runs the one-phase .noise of the OTA and core in each phase, as a differential output current, for the `model` bench only.
 - `bench/model_cmfb.sp` runs the CMFB with its clock and the outputs 50 mV apart in either sign, for the refresh load.
 
 | Quantity | Equation (per side, differential mode) |
