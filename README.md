@@ -153,8 +153,8 @@ Runs too long or too rare for CI are configured in `records/ratchop_records.toml
 | `signoff sim records/ratchop_records.toml offset --samples 10 --at duty=0.495,0.505` | tt_27C_1v80 | untrimmed offset 0.27 to 17.1 uV over 20 runs (limit 50 uV) |
 | the same | ss_n40C_1v62 | 0.39 to 17.3 uV |
 | the same | ff_85C_1v98 | 0.13 to 17.2 uV |
-| `signoff sim records/crossings.toml trim --samples 10` (code chosen at tt_27C_1v80, ripple after trim at the crossing) | ss_n40C_1v62_rclow | failed in 1 of 10 samples: sample 8 stopped with rst high again at 12.70 us, the solver upset of the note on the logic and the time step. The other nine give 0.82 to 21.0 mV of ripple after trim (limit 50 mV) |
-| the same | ff_85C_1v98_rchigh | 0.33 to 10.1 mV, codes -6 to 1 |
+| `signoff sim records/crossings.toml trim --samples 10` (code chosen on the model at tt_27C_1v80, ripple after trim at the crossing) | ss_n40C_1v62_rclow | failed in 1 of 10 samples: sample 8 stopped with rst high again at 12.70 us, the solver upset of the note on the logic and the time step. The other nine give 0.82 to 21.0 mV of ripple after trim (limit 50 mV), codes -6 to 1 |
+| the same | ff_85C_1v98_rchigh | 0.33 to 7.0 mV, codes -6 to 1 |
 
 ### Model curves
 
@@ -169,7 +169,7 @@ Runs too long or too rare for CI are configured in `records/ratchop_records.toml
 | model_noise_nv, 10 Hz to 1 kHz | 23.80 | 22.91 | 26.66 | 24.06 to 24.37 |
 | ripple_code, ripple_min_mv | 0, 0.012 | 0, 0.014 | 0, 0.012 | 1, 3.87 and -2, 10.4 |
 
-The whole target took 11 min 19 s of wall time (23.5 CPU minutes) with other runs on the machine, 5 to 6 minutes for the three corners side by side and about 5 for the two samples. The largest linearity error, at ss_n40C_1v62, follows the feedback chopper's time constant, which falls from 77.9 ns at zero output to 76.3 ns at ±400 mV. The loop gain changes by only 0.2% over the same range.
+The whole target took 7 min 7 s of wall time (15.3 CPU minutes) with other runs on the machine. The largest linearity error, at ss_n40C_1v62, follows the feedback chopper's time constant, which falls from 77.9 ns at zero output to 76.3 ns at ±400 mV. The loop gain changes by only 0.2% over the same range.
 
 ### Crossings
 
