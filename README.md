@@ -17,7 +17,7 @@ ratchop is a chopper-stabilized capacitively coupled instrumentation amplifier f
 
 ## Results
 
-The input pair and the three choppers are drawn as one common-centroid block, `core` (`layout/core.py`), which is clean in DRC, matched in LVS and simulated as extracted with capacitance (`signoff run signoff/core.toml`, SIGNOFF PASS, 104 x 49 um). Every figure below comes from the whole circuit with that extracted core and the other blocks as schematics with estimated wire loads. Rows still unmet, and every part not built yet, are listed in `signoff/pending`. A datasheet with the operating conditions and curves is in `doc/datasheet.md`.
+The input pair and the three choppers are drawn as one common-centroid block, `core` (`layout/core.py`), which is clean in DRC, matched in LVS and simulated as extracted with capacitance (`signoff run signoff/core.toml`, SIGNOFF PASS, 104 x 49 um). Every transistor figure below comes from the whole circuit with that extracted core and the other blocks as schematics with estimated wire loads. Every row of the specification is built and met, so `signoff/pending` is empty. A datasheet with the operating conditions and curves is in `doc/datasheet.md`.
 
 | Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|---|
@@ -28,17 +28,17 @@ The input pair and the three choppers are drawn as one common-centroid block, `c
 | gain_mismatch, 3 samples (own row) | 39.7 to 40.3 dB | | 39.87 dB (39.869 to 39.873) | |
 | gain_bridge, 5 kOhm arms (own row) | 39.5 to 40.5 dB | | 39.69 dB | |
 | noise, 10 Hz to 1 kHz (estimate from .noise) | at most 40 nV/rtHz | 23.9 | 22.8 | 26.8 |
-| offset, untrimmed, 10 samples | at most 50 uV | 0.40 to 2.33 uV | 0.39 to 2.05 uV | 0.03 to 2.74 uV |
+| offset, untrimmed, 10 samples | at most 50 uV | 0.40 to 2.33 uV | 0.38 to 2.04 uV | 0.004 to 2.74 uV |
 | ripple_pretrim, 10 samples (stretch, no limit) | | 4.9 to 129 mV | 4.4 to 112 mV | 4.9 to 152 mV |
-| ripple after trim, 10 samples, code chosen on the model at tt_27C_1v80 | at most 50 mV | 0.97 to 10.5 mV | 1.2 to 29.7 mV | 2.8 to 14.9 mV |
+| ripple after trim, 10 samples, code chosen on the model at tt_27C_1v80 | at most 50 mV | 0.97 to 10.5 mV | 1.2 to 29.6 mV | 2.8 to 14.9 mV |
 | startup, enable to 0.1% | at most 100 us | 57.5 to 61.5 us | 67.5 to 71.5 us | 47.5 to 51.5 us |
 | supply current | at most 200 uA | 91.8 uA | | |
 | powerdown current | at most 1 uA | | | 0.185 uA |
 | phase_margin, held phase | at least 55 deg | 73.6 deg | 76.0 deg | 70.2 deg |
-| bias_startup, EN step and supply ramp | at most 10 us | 4.5 us | 5.5 us | 3.9 us |
+| bias_startup, EN step and supply ramp | at most 10 us | 4.5 us | 5.5 us | 4.0 us |
 | startup_ripple, 100 us after enable (own row) | at most 50 mV | 5.9 mV | 4.5 mV | 6.7 mV |
 | clk_dead_q, clk_dead_p (own rows) | 10 to 30 ns | 16.0, 16.0 ns | 22.7, 22.7 ns | 12.8, 12.8 ns |
-| clk_overlap_f, clk_overlap_f_max (own rows) | 1 to 3 ns | 1.77 ns | 2.33 to 2.34 ns | 1.46 to 1.47 ns |
+| clk_overlap_f, clk_overlap_f_max (own rows) | 1 to 3 ns | 1.77 ns | 2.34 ns | 1.47 ns |
 | clk_reset, CHin gate droop in reset (own row) | at most 0.18 V | 0.30 mV | 0.29 mV | 0.32 mV |
 | offset_duty, CLK duty 49.5% and 50.5%, 2 samples (own row) | at most 50 uV | 1.7 to 8.2 uV | | |
 | offset_hot, 3 samples (own row) | at most 50 uV | | | 0.86 to 2.40 uV |
@@ -53,7 +53,7 @@ The input pair and the three choppers are drawn as one common-centroid block, `c
 
 All figures of `signoff/ratchop.toml` are from the run `signoff run signoff/ratchop.toml` of this commit on this machine (SIGNOFF PASS), and startup_rchigh from `signoff run signoff/crossings.toml` (SIGNOFF PASS) beside it. signoff labels the rows "met on the schematic" because the blocks other than the core have no layout. The model rows come from the model built from block runs at each corner, core extracted, and the model row also from one whole-circuit run. The flow rows are in the next section. The five planted faults were caught in those runs: `clkgen_no_reset_hold` by clk_reset (1.64 to 2.00 V), `ota_boost_behind_chopper` by offset_hot (up to 120.6 uV), `caps_two_feedback_units` by model_gain (34.17 to 34.25 dB), `ratchop_ctrl_sync_clear` by logic_bench (167 failed checks), and `core_cross_swapped` by LVS in `signoff/core.toml`.
 
-The ripple after trim at ss_n40C_1v62 reaches 29.7 mV in sample 2, whose offset current at the trim condition lies half a step from two codes (residual 48.8 nA with code -2, the one chosen, and -48.8 nA with code -3). At tt_27C_1v80 the model's ripple for the chosen code and the confirmed ripple on transistors agree within 1.5 mV in every sample (0.76 against 0.97 mV to 10.4 against 10.5 mV).
+The ripple after trim at ss_n40C_1v62 reaches 29.6 mV in sample 2, whose offset current at the trim condition lies half a step from two codes (residual 48.8 nA with code -2, the one chosen, and -48.8 nA with code -3). At tt_27C_1v80 the model's ripple for the chosen code and the confirmed ripple on transistors agree within 1.5 mV in every sample (0.76 against 0.97 mV to 10.4 against 10.5 mV).
 
 ### Logic through the stock flow
 
@@ -144,7 +144,7 @@ The DAC step is about 100 nA, so the 15 codes of either sign span ±1.5 uA, 4.5 
 
 ## Records
 
-Runs too long or too rare for CI are configured in `records/ratchop_records.toml` and `records/crossings.toml` and recorded here, failures too. All were made with the core extracted and the other blocks as schematics, on the netlists of this commit.
+Runs too long or too rare for CI are configured in `records/ratchop_records.toml` and `records/crossings.toml` and recorded here, failures too. All were made with the core extracted and the other blocks as schematics, on the netlists of this commit. Except the trim at the passives crossings, which was run with both, they were made before every configuration got the Newton tolerances vntol=1e-7 and abstol=1e-13 (note on the logic and the time step).
 
 | Run | Corner | Result |
 |---|---|---|
@@ -153,7 +153,7 @@ Runs too long or too rare for CI are configured in `records/ratchop_records.toml
 | `signoff sim records/ratchop_records.toml offset --samples 10 --at duty=0.495,0.505` | tt_27C_1v80 | untrimmed offset 0.27 to 17.1 uV over 20 runs (limit 50 uV) |
 | the same | ss_n40C_1v62 | 0.39 to 17.3 uV |
 | the same | ff_85C_1v98 | 0.13 to 17.2 uV |
-| `signoff sim records/crossings.toml trim --samples 10` (code chosen on the model at tt_27C_1v80, ripple after trim at the crossing) | ss_n40C_1v62_rclow | failed in 1 of 10 samples: sample 8 stopped with rst high again at 12.70 us, the solver upset of the note on the logic and the time step. The other nine give 0.82 to 21.0 mV of ripple after trim (limit 50 mV), codes -6 to 1 |
+| `signoff sim records/crossings.toml trim --samples 10` (code chosen on the model at tt_27C_1v80, ripple after trim at the crossing) | ss_n40C_1v62_rclow | 0.82 to 21.1 mV of ripple after trim (limit 50 mV), codes -6 to 1. With the earlier Newton tolerances sample 8 stopped with rst high again at 12.70 us, the solver upset of the note on the logic and the time step, and the other nine gave the same figures |
 | the same | ff_85C_1v98_rchigh | 0.33 to 7.0 mV, codes -6 to 1 |
 
 ### Model curves
@@ -195,7 +195,7 @@ Every crossing meets every limit. The start-up at fast devices with high passive
 
 ## Run time
 
-Measured on this machine (8 cores). Every run uses Gear integration with a 50 ns step bound, and the sign-off and CI runs also shunt every node with 100 GOhm (the single-run times below were taken before the shunts):
+Measured on this machine (8 cores). Every run uses Gear integration with a 50 ns step bound, and the sign-off and CI runs also shunt every node with 100 GOhm and hold Newton's method to vntol=1e-7 and abstol=1e-13 (the single-run times below were taken before the shunts):
 
 | Run | Wall time |
 |---|---|
@@ -203,7 +203,7 @@ Measured on this machine (8 cores). Every run uses Gear integration with a 50 ns
 | `signoff run signoff/core.toml` | 8 s |
 | `signoff sim signoff/ratchop.toml flow` (stock flow on two cores and the timing at two corners) | 1 min 3 s |
 | one model build at a corner (`signoff sim signoff/ratchop.toml model_blocks --corner tt_27C_1v80`: held-phase block deck and CMFB transient) | 36 s |
-| `signoff run signoff/ratchop.toml`, all benches, corners, samples and faults, with `signoff/crossings.toml`, `signoff/core.toml` and a 100-sample record on two cores running beside it | 25 min 49 s (154 CPU minutes) |
+| `signoff run signoff/ratchop.toml`, all benches, corners, samples and faults, with `signoff/crossings.toml`, `signoff/core.toml` and a record of 10 samples on two cores running beside it | 25 min 31 s (164 CPU minutes) |
 | `.ci/run` on a clean clone with an empty HOME, the three configurations side by side | 18 min 17 s |
 
 ## Repository

@@ -56,17 +56,17 @@ Figures from `signoff run signoff/ratchop.toml` on this machine (SIGNOFF PASS), 
 | Bandwidth | -3 dB | model | 28.3 kHz | 23.7 kHz | 33.9 kHz | |
 | Input noise | 10 Hz to 1 kHz, estimate from .noise | transistors | 23.9 nV/rtHz | 22.8 nV/rtHz | 26.8 nV/rtHz | 40 nV/rtHz max |
 | Input noise | 10 Hz to 1 kHz | model | 23.8 nV/rtHz | 22.9 nV/rtHz | 26.7 nV/rtHz | |
-| Offset, untrimmed | 10 samples | transistors | 0.40 to 2.33 uV | 0.39 to 2.05 uV | 0.03 to 2.74 uV | 50 uV max |
+| Offset, untrimmed | 10 samples | transistors | 0.40 to 2.33 uV | 0.38 to 2.04 uV | 0.004 to 2.74 uV | 50 uV max |
 | Offset, untrimmed | CLK duty 49.5% and 50.5%, 2 samples | transistors | 1.7 to 8.2 uV | | | 50 uV max |
 | Output ripple before trim | 10 samples, peak-to-peak differential | transistors | 4.9 to 129 mV | 4.4 to 112 mV | 4.9 to 152 mV | |
-| Output ripple after trim | 10 samples, code chosen on the model at tt_27C_1v80 | transistors | 0.97 to 10.5 mV | 1.2 to 29.7 mV | 2.8 to 14.9 mV | 50 mV max |
+| Output ripple after trim | 10 samples, code chosen on the model at tt_27C_1v80 | transistors | 0.97 to 10.5 mV | 1.2 to 29.6 mV | 2.8 to 14.9 mV | 50 mV max |
 | CMRR | 50 Hz, 10 samples, CLK duty 50.5% | model | 127.2 to 145.1 dB | | | 110 dB min (stretch) |
 | Start-up | enable to 0.1% of final, ±4 mV DC | transistors | 57.5 to 61.5 us | 67.5 to 71.5 us | 47.5 to 51.5 us | 100 us max |
 | Ripple 100 us after enable | 4 mV DC | transistors | 5.9 mV | 4.5 mV | 6.7 mV | 50 mV max |
 | Supply current | enabled | transistors | 91.8 uA | | | 200 uA max |
 | Power-down current | EN low, clock running | transistors | | | 0.185 uA | 1 uA max |
 | Phase margin | held phase, worst of differential and common mode | transistors | 73.6 deg | 76.0 deg | 70.2 deg | 55 deg min |
-| Bias start-up | EN step and supply ramp | transistors | 4.5 us | 5.5 us | 3.9 us | 10 us max |
+| Bias start-up | EN step and supply ramp | transistors | 4.5 us | 5.5 us | 4.0 us | 10 us max |
 
 The offset at the CLK duty limits over ten samples at every corner, the trim at the crossings of the passives, and every other crossing of the ranges are in the README's records. The ripple after trim at ss_n40C_1v62 is highest for a sample whose offset current lies half a DAC step from two codes.
 
@@ -172,6 +172,6 @@ The figures are from the `logic` and `flow` benches of the sign-off run of the c
 
 - The NMOS sinks keep only about 45 mV above saturation at ff_85C_1v98 in the held phase, against 155 mV at tt_27C_1v80 (`stability` bench, sat_margin_mv, in the sign-off run above).
 - The noise figure is an estimate from .noise in a held phase, folded over the odd harmonics of the chopping frequency, because ngspice has no periodic noise analysis.
-- In the whole-circuit runs the transistor model of the sequencing logic can take its other state at a clock edge, an effect of the simulator's time steps (design notes). Every transient bounds its step at 50 ns and shunts every node with 100 GOhm, and every whole-circuit bench fails if rst rises again after its release, so such a run fails instead of printing a low figure.
+- In the whole-circuit runs the transistor model of the sequencing logic has taken its other state within one time step, an effect of the simulator (design notes). Every transient bounds its step at 50 ns, shunts every node with 100 GOhm and holds Newton's method to vntol=1e-7 and abstol=1e-13, which removed the last case met. Every whole-circuit bench still fails if rst rises again after its release, so such a run would fail instead of printing a low figure.
 - Only the core is drawn. The other blocks are simulated as schematics with estimated wire loads.
 - The model's CMRR leaves out the charge that the input chopper's switches inject, and takes the CLK duty at its limit of 50.5%.

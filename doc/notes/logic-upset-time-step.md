@@ -29,6 +29,20 @@ With the start-up fix in place (a different netlist, so every seed draws another
 
 Fix: every run ties every node to ground through 100 GOhm (`rshunt=1e11` in the sign-off configurations). The failing run, repeated alone over its first 40 us, kept rst low with it and also with gmin at 1e-11, and relapsed at 12.78 us without either. The shunts add under 20 pA a node, well below every bias current and below the power-down limit, and their current noise is about 90 times below that of the 12.5 MOhm bias resistors on the virtual grounds. The posts still fail on a second reset, so a further form of the upset would show as a failed run and not as a figure.
 
-## Still open
+## The same upset with every input steady, and the Newton tolerances
 
-After the shunts, the trim confirmation of sample 8 at the crossing ss_n40C_1v62_rclow (records) stopped with rst high again at 12.70 us. Saving the logic's nets in a rerun of that sample's offset deck without the shunts showed both flip-flops, the capture and the release one, cleared within one 64 ns step while their shared clear input (go) read high at both ends of the step. So the clear net, or the flip-flops around it, swing during Newton's iterations and the flip-flops keep what the iterate did. The cause in the solver is not removed, and the case is on the pending list. No figure can be spoiled by it, because the posts fail on a second reset.
+After the shunts, the trim confirmation of sample 8 at the crossing ss_n40C_1v62_rclow (records) stopped with rst high again at 12.70 us, 200 ns after the release. A rerun of that deck over its first 14 us (scratch, with the run folder's start-up file) saved the logic's nets: between two points 16.6 ns apart both flip-flops, the capture and the release one, went from 1.62 V to 0, while go, rdy, EN and CLK stayed at 1.62 V at both ends of the step and dly moved by 2 mV. Nothing at the cells' pins asked for the change, so Newton's method had accepted the other state of the latches.
+
+Variants of the whole 203 us confirmation deck at that sample (scratch, one run each, wall time on a quiet machine):
+
+| Options added | Result | Time |
+|---|---|---|
+| none | rst high again at 12.70 us | 41 s |
+| gmin=1e-11 | rst high again at 12.74 us | 39 s |
+| vntol=1e-7 | rst high again at 12.70 us (a 14 us run of it was clean) | 41 s |
+| vntol=1e-7 abstol=1e-13 | clean, 11.67 mV of ripple | 41 s |
+| step bound 25 ns | clean, 11.66 mV | 51 s |
+| trtol=1 | clean, 11.64 mV | 75 s |
+| reltol=1e-4 | clean, 11.66 mV | 84 s |
+
+Fix: every configuration adds vntol=1e-7 and abstol=1e-13, which cost no time here. The record of the trim at that crossing then ran clean in all ten samples (sample 8: code -6, 11.67 mV), and the sign-off run in the README passed with the same options. This does not prove that the solver can never pick the other state, so the posts still fail on a second reset.
