@@ -55,8 +55,9 @@ test: build
 crossings: build
 	$(PYTHON) scripts/crossings.py
 
-# The stock flow and the timing of the routed logic at the slow and fast corners
-flow:
+# The stock flow on the gate netlist of the build, and the timing of the
+# routed logic at the slow and fast corners
+flow: $(CTRL_V)
 	$(PYTHON) -m ratchop.flow_bench build/flow
 
 # Model curves: the block runs at five output levels for each corner, one

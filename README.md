@@ -57,15 +57,15 @@ The ripple after trim at ss_n40C_1v62 reaches 29.6 mV in sample 2, whose offset 
 
 ### Logic through the stock flow
 
-The sequencing logic is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, sky130hd) from `flow/config.mk` and `flow/ratchop_ctrl.sdc`, with a 10 us clock, 5% early and late derates, and repair at the slow and fast corners. The routed block is then timed with one corner loaded for each OpenSTA session, on the flow's extracted parasitics. The violations count the detailed router's DRC errors, antenna violations, and slew, capacitance and fanout violations at the worse corner.
+The sequencing logic is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, sky130hd) from `flow/config.mk` and `flow/ratchop_ctrl.sdc`, starting from the gate netlist of `make build` that the transistor runs simulate (the flow's own synthesis hung once, see the design notes), with a 10 us clock, 5% early and late derates, and repair at the slow and fast corners. The routed block is then timed with one corner loaded for each OpenSTA session, on the flow's extracted parasitics. The violations count the detailed router's DRC errors, antenna violations, and slew, capacitance and fanout violations at the worse corner.
 
 | Row | Limit | ss_n40C_1v60 | ff_n40C_1v95 | Figure |
 |---|---|---|---|---|
 | flow_violations | at most 0 | 0 | 0 | 0 |
-| flow_setup | at least 0 ns | 2.454 ns | 4.152 ns | 2.454 ns |
-| flow_hold | at least 0 ns | 0.574 ns | 0.181 ns | 0.181 ns |
+| flow_setup | at least 0 ns | 2.478 ns | 4.160 ns | 2.478 ns |
+| flow_hold | at least 0 ns | 0.604 ns | 0.192 ns | 0.192 ns |
 
-The corners are the kit's Liberty files, the nearest to the slow and fast corners of the specification. The figures are from the `flow` bench of the sign-off run above, and `make flow` gave the same. The worst setup slack is the reset release, which must reach rst within 5 ns of the CLK edge. The worst hold slack is the clock-gate check on the AND gate that makes ck. The latch and that check are described in the design notes on the latch's borrowed time and on the gating check.
+The corners are the kit's Liberty files, the nearest to the slow and fast corners of the specification. The figures are from `make flow` on this commit; the `flow` bench of the CI run gives its own. The worst setup slack is the reset release, which must reach rst within 5 ns of the CLK edge. The worst hold slack is the clock-gate check on the AND gate that makes ck. The latch and that check are described in the design notes on the latch's borrowed time and on the gating check.
 
 ## Use
 

@@ -163,10 +163,10 @@ The logic (`rtl/ratchop_ctrl.sv`) maps onto ten cells of sky130_fd_sc_hd: two fl
 | self-checking testbench in Icarus: every row of the sequencing table, EN and rdy pulses shorter than a period in either clock phase, rdy falling while running, the clock stopped during disable, whole ck pulses | 0 failures |
 | reset test in Icarus from an unknown state, every input driven | 0 unknown outputs |
 | stock OpenROAD flow (sky130hd), routed | 0 violations |
-| worst setup slack, slow and fast corners, 5% derate | 2.454 ns |
-| worst hold slack, the same | 0.181 ns |
+| worst setup slack, slow and fast corners, 5% derate | 2.478 ns |
+| worst hold slack, the same | 0.192 ns |
 
-The figures are from the `logic` and `flow` benches of the sign-off run of the characteristics table.
+The logic figures are from the `logic` bench of the sign-off run of the characteristics table, and the flow figures from `make flow`, which places and routes the gate netlist of `make build`.
 
 ## Known limits
 
