@@ -134,7 +134,7 @@ Two requirements on the user follow from the design:
 
 The CMRR leaves out the charge that the input chopper's switches inject, whose mismatch could convert common mode at each edge. The model takes the datasheet's duty limit (2D − 1 = 0.01) for the CMRR row, and prints cmrr_ota_db with the duty error at zero.
 
-The `model` bench builds the model at its corner, runs the `amp` deck on transistors (2 mV at 1 kHz from enable), and prints error_pct, the model's output amplitude against the transistors'. The `model_blocks` bench builds the model alone, and its own row model_gain holds the model's gain to the specification's gain limits, so that a slip in a block shows without a whole-circuit run (planted fault `caps_two_feedback_units`). The `cmrr` bench builds the model for each of ten mismatch samples at tt_27C_1v80.
+The `model` bench builds the model at its corner, runs the `amp` deck on transistors (2 mV at 1 kHz from enable), and prints error_pct, the model's output amplitude against the transistors'. The model's amplitude is 0.36 to 0.64% above the transistors' at the three corners (results table), so a loss of that size is not in its equations. The `model_blocks` bench builds the model alone, and its own row model_gain holds the model's gain to the specification's gain limits, so that a slip in a block shows without a whole-circuit run (planted fault `caps_two_feedback_units`). The `cmrr` bench builds the model for each of ten mismatch samples at tt_27C_1v80.
 
 ## Trim
 
