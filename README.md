@@ -65,7 +65,7 @@ The sequencing logic is placed and routed by the kit's stock OpenROAD flow (Open
 | flow_setup | at least 0 ns | 2.478 ns | 4.160 ns | 2.478 ns |
 | flow_hold | at least 0 ns | 0.604 ns | 0.192 ns | 0.192 ns |
 
-The corners are the kit's Liberty files, the nearest to the slow and fast corners of the specification. The figures are from `make flow` on this commit; the `flow` bench of the CI run gives its own. The worst setup slack is the reset release, which must reach rst within 5 ns of the CLK edge. The worst hold slack is the clock-gate check on the AND gate that makes ck. The latch and that check are described in the design notes on the latch's borrowed time and on the gating check.
+The corners are the kit's Liberty files, the nearest to the slow and fast corners of the specification. The figures are from `make flow`, and the `flow` bench of the clean-clone CI run gave the same. The worst setup slack is the reset release, which must reach rst within 5 ns of the CLK edge. The worst hold slack is the clock-gate check on the AND gate that makes ck. The latch and that check are described in the design notes on the latch's borrowed time and on the gating check.
 
 ## Use
 
@@ -204,7 +204,7 @@ Measured on this machine (8 cores). Every run uses Gear integration with a 50 ns
 | `signoff sim signoff/ratchop.toml flow` (stock flow on two cores and the timing at two corners) | 1 min 3 s |
 | one model build at a corner (`signoff sim signoff/ratchop.toml model_blocks --corner tt_27C_1v80`: held-phase block deck and CMFB transient) | 36 s |
 | `signoff run signoff/ratchop.toml`, all benches, corners, samples and faults, with `signoff/crossings.toml`, `signoff/core.toml` and a record of 10 samples on two cores running beside it | 25 min 31 s (164 CPU minutes) |
-| `.ci/run` on a clean clone with an empty HOME, the three configurations side by side | 18 min 17 s |
+| `.ci/run` on a clean clone with an empty HOME, the three configurations side by side | 22 min 13 s (163 CPU minutes) |
 
 ## Repository
 
