@@ -233,27 +233,39 @@ def band_average(frequency, psd, band=BAND):
     return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2) / (high - low))
 
 
-def held_phase_noise(folder, phase):
-    """Input-referred PSDs of one held phase in V^2/Hz, and the input transconductance."""
-    columns = read_columns(Path(folder) / f"noise{phase}.txt")
-    frequency = columns["time"]
+def noise_groups(path, cells, classify=None):
+    """A .noise wrdata file's columns, and the squared output noise of each device group.
+
+    classify(device, core) names a device's group, by default group().
+    """
+    path = Path(path)
+    columns = read_columns(path)
     for name in ("onoise_spectrum", "inoise_spectrum"):
         if name not in columns:
-            raise ValueError(f"noise{phase}.txt: no {name}")
-    if frequency[0] > BAND[0] or frequency[-1] < HARMONICS * CHOPPING_FREQUENCY:
-        raise ValueError(f"noise{phase}.txt: sweep {frequency[0]} to {frequency[-1]} Hz is too short")
+            raise ValueError(f"{path.name}: no {name}")
     if np.any(columns["inoise_spectrum"] <= 0):
-        raise ValueError(f"noise{phase}.txt: zero input noise")
+        raise ValueError(f"{path.name}: zero input noise")
 
     totals = device_totals(columns)
     squares = {name: value**2 for name, value in totals.items()}
     if not np.allclose(sum(squares.values()), columns["onoise_spectrum"]**2, rtol=1e-3, atol=0):
-        raise ValueError(f"noise{phase}.txt: the devices do not add up to the output noise")
-    core = channel_nets(read_subcircuits(Path(folder) / "cells.spice"))
-    groups = {"front": 0.0, "back": 0.0, "bench": 0.0}
+        raise ValueError(f"{path.name}: the devices do not add up to the output noise")
+    core = channel_nets(read_subcircuits(cells))
+    groups = {}
     for name, square in squares.items():
-        kind = group(name, core)
-        groups[kind] = groups[kind] + square
+        kind = (classify or group)(name, core)
+        groups[kind] = groups.get(kind, 0.0) + square
+    return columns, groups
+
+
+def held_phase_noise(folder, phase):
+    """Input-referred PSDs of one held phase in V^2/Hz, and the input transconductance."""
+    columns, groups = noise_groups(Path(folder) / f"noise{phase}.txt", Path(folder) / "cells.spice")
+    frequency = columns["time"]
+    if frequency[0] > BAND[0] or frequency[-1] < HARMONICS * CHOPPING_FREQUENCY:
+        raise ValueError(f"noise{phase}.txt: sweep {frequency[0]} to {frequency[-1]} Hz is too short")
+    front, back = groups.get("front", 0.0), groups.get("back", 0.0)
+    squares = {name: value**2 for name, value in device_totals(columns).items()}
     rb = sum((square for name, square in squares.items() if name.startswith(RB_DEVICES)), np.zeros_like(frequency))
 
     fold = measure.read_table(Path(folder) / f"fold{phase}.txt", ["gain"])
@@ -268,9 +280,9 @@ def held_phase_noise(folder, phase):
     gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
     transconductance = math.exp(np.interp(math.log(CHOPPING_FREQUENCY), np.log(frequency), np.log(gain / fold["gain"])))
     return {"frequency": frequency,
-            "front": groups["front"] / gain**2,
-            "back": groups["back"] / (fold["gain"] * transconductance)**2,
-            "held": (groups["front"] + groups["back"]) / gain**2,
+            "front": front / gain**2,
+            "back": back / (fold["gain"] * transconductance)**2,
+            "held": (front + back) / gain**2,
             "rb": rb / gain**2,
             "transconductance": transconductance}
 

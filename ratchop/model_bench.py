@@ -120,21 +120,11 @@ def side_terms(sweeps, side):
 
 def ota_noise(folder, case, netlist):
     """Differential OTA and core noise at the virtual grounds (V^2/Hz), ahead of and behind the choppers."""
-    columns = held.read_columns(Path(folder) / f"noise_{case}.txt")
+    columns, groups = held.noise_groups(Path(folder) / f"noise_{case}.txt", netlist, device_group)
     frequency = columns["time"]
-    for name in ("onoise_spectrum", "inoise_spectrum"):
-        if name not in columns:
-            raise ValueError(f"noise_{case}.txt: no {name}")
-    totals = held.device_totals(columns)
-    squares = {name: value**2 for name, value in totals.items()}
-    if not np.allclose(sum(squares.values()), columns["onoise_spectrum"]**2, rtol=1e-3, atol=0):
-        raise ValueError(f"noise_{case}.txt: the devices do not add up to the output noise")
-    core = held.channel_nets(held.read_subcircuits(netlist))
-    groups = {"front": np.zeros_like(frequency), "back": np.zeros_like(frequency)}
-    for name, square in squares.items():
-        groups[device_group(name, core)] += square
     gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
-    return frequency, groups["front"] / gain**2, groups["back"] / gain**2
+    zero = np.zeros_like(frequency)
+    return frequency, groups.get("front", zero) / gain**2, groups.get("back", zero) / gain**2
 
 
 def device_group(name, core):
