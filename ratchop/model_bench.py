@@ -232,7 +232,6 @@ def main(argv):
     # The model's gain alone and the CMRR need no noise runs.
     built = build(folder, header, netlist, temperature, rarm, noise=(mode == "model"))
     model = built["model"]
-    figures = model_figures(built)
 
     if mode == "cmrr":
         positive, negative = built["sides"]
@@ -241,7 +240,9 @@ def main(argv):
                    "conversion_ns": abs(built["conversion"]) * 1e9,
                    "cin_mismatch_ppm": (positive.cin - negative.cin) / model.cin * 1e6,
                    "rb_mismatch_ppm": (positive.rb - negative.rb) / model.rb * 1e6}
-    elif mode == "model":
+    else:
+        figures = model_figures(built)
+    if mode == "model":
         measured = transistor_amplitude(folder, header, netlist)
         predicted = model.output_amplitude(SIGNAL, post.SIGNAL_FREQUENCY)
         figures["error_pct"] = abs(predicted - measured) / measured * 100
