@@ -33,7 +33,7 @@ Fix: every run ties every node to ground through 100 GOhm (`rshunt=1e11` in the 
 
 After the shunts, the trim confirmation of sample 8 at the crossing ss_n40C_1v62_rclow (records) stopped with rst high again at 12.70 us, 200 ns after the release. A rerun of that deck over its first 14 us (scratch, with the run folder's start-up file) saved the logic's nets: between two points 16.6 ns apart both flip-flops, the capture and the release one, went from 1.62 V to 0, while go, rdy, EN and CLK stayed at 1.62 V at both ends of the step and dly moved by 2 mV. Nothing at the cells' pins asked for the change, so Newton's method had accepted the other state of the latches.
 
-Variants of the whole 203 us confirmation deck at that sample (scratch, one run each, wall time on a quiet machine):
+Variants of the whole 203 us confirmation deck at that sample (scratch, one run each, whole circuit with the core extracted and the other blocks as schematics, wall time on a quiet machine):
 
 | Options added | Result | Time |
 |---|---|---|
