@@ -216,7 +216,7 @@ Measured on this machine (8 cores). Every run uses Gear integration with a 50 ns
 | `rtl/` | the sequencing logic in SystemVerilog, synthesised to sky130_fd_sc_hd by `scripts/synth_ctrl.tcl` and turned into a transistor netlist by `scripts/ctrl_spice.py` |
 | `bench/` | ngspice decks; `harness.sp` is the shared fixture (bridge arms of 500 Ohm unless `rarm` is set, clock through 100 Ohm with 2 ns edges, 5 pF loads); the Icarus testbenches of the sequencing logic, run by the `logic` bench (`ratchop/logic_bench.py`) |
 | `ratchop/` | measurement, trim and post-processing code |
-| `signoff/` | the sign-off configurations of the macro and of the drawn core, the copied limits and the pending list |
+| `signoff/` | the sign-off configurations of the macro and of the drawn core, the copied limits, the pending list, and `common/netlists.toml`, the netlists and simulator settings that the sign-off and records configurations include |
 | `records/` | configurations for runs recorded outside CI, the crossings among them |
 | `scripts/` | netlist writers, the crossings runner and the plot scripts |
 | `tests/` | unit tests, test cases and planted faults |
