@@ -247,31 +247,65 @@ def chopped_density(frequency, front_psd, back_psd, chopping_frequency, points, 
     return np.sqrt(folded + _loglog(frequency, back_psd, points))
 
 
-def phase_margin(frequency, loop_gain):
-    """Phase margin in degrees at the highest frequency where |loop_gain| falls through 1.
-
-    loop_gain is the complex return ratio with the loop's own inversion taken out,
-    so a stable loop has a phase near 0 well below its crossover.
-    """
+def _loop_arrays(frequency, loop_gain):
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if frequency.shape != loop_gain.shape or frequency.size < 2:
         raise ValueError("frequency and loop gain must be equal arrays of 2 or more points")
-    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(loop_gain)):
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == 0):
         raise ValueError("bad frequency grid or loop gain")
-    magnitude = np.log(np.abs(loop_gain))
-    falling = np.flatnonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))
-    if falling.size == 0:
-        raise ValueError("the loop gain never falls through 1")
-    index = falling[-1]
+    return frequency, loop_gain
 
-    # log-frequency interpolation of the crossing, phase unwrapped up to it
+
+def _falling_crossings(magnitude):
+    return np.flatnonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))
+
+
+def _margin_at(frequency, loop_gain, index):
+    """Phase margin and frequency where |loop_gain| falls through 1 between points index and index + 1.
+
+    The phase is unwrapped from the first point, taken within half a turn of 0.
+    """
+    magnitude = np.log(np.abs(loop_gain))
     share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
     phase = np.unwrap(np.angle(loop_gain[: index + 2]))
     phase = phase - 2 * math.pi * round(phase[0] / (2 * math.pi))
     crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
     crossing = math.exp(math.log(frequency[index]) + share * math.log(frequency[index + 1] / frequency[index]))
     return 180 + math.degrees(crossing_phase), crossing
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees at the highest frequency where |loop_gain| falls through 1.
+
+    loop_gain is the complex return ratio with the loop's own inversion taken out,
+    so a stable loop has a phase near 0 well below its crossover.
+    """
+    frequency, loop_gain = _loop_arrays(frequency, loop_gain)
+    falling = _falling_crossings(np.log(np.abs(loop_gain)))
+    if falling.size == 0:
+        raise ValueError("the loop gain never falls through 1")
+    return _margin_at(frequency, loop_gain, falling[-1])
+
+
+def local_margin(frequency, loop_gain):
+    """Worst phase margin over every fall of |loop_gain| through 1, its frequency, and the number of falls.
+
+    For a local loop, which has no zero at DC and should fall through 1 once. A
+    loop below 1 over the whole sweep never regulates its node, and one still
+    above 1 at the top of the sweep crosses where nothing was read; both raise.
+    """
+    frequency, loop_gain = _loop_arrays(frequency, loop_gain)
+    magnitude = np.log(np.abs(loop_gain))
+    if magnitude.max() < 0:
+        raise ValueError(f"the loop gain never reaches 1 (at most {20 * magnitude.max() / math.log(10):.3g} dB)")
+    if magnitude[-1] >= 0:
+        raise ValueError(f"the loop gain is still {20 * magnitude[-1] / math.log(10):.3g} dB at {frequency[-1]:.3g} Hz, "
+                         "the end of the sweep")
+    falling = _falling_crossings(magnitude)
+    margins = [_margin_at(frequency, loop_gain, index) for index in falling]
+    margin, crossing = min(margins)
+    return margin, crossing, len(margins)
 
 
 def worst(values, direction):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ratchop.measure import fourier_component, phase_margin
+from ratchop.measure import fourier_component, local_margin, phase_margin
 
 GRID = np.geomspace(1.0, 1e8, 1401)  # 200 points a decade
 
@@ -80,6 +80,60 @@ def test_phase_margin_bad_input():
     broken[10] = np.nan
     with pytest.raises(ValueError):
         phase_margin(GRID, broken)
+
+
+# LOCAL_MARGIN
+
+def test_local_two_pole_loop():
+    loop = 300 * poles(GRID, 1e4, 5e6)
+    margin, crossing, count = local_margin(GRID, loop)
+    expected = two_pole_crossing(300, 1e4, 5e6)
+    assert count == 1
+    assert crossing == pytest.approx(expected, rel=1e-4)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(expected / 1e4) + math.atan(expected / 5e6)), abs=0.02)
+    assert 61 < margin < 64
+
+
+def test_local_margin_agrees_with_phase_margin():
+    loop = 1e4 * poles(GRID, 10.0, 1e5)
+    assert local_margin(GRID, loop)[:2] == pytest.approx(phase_margin(GRID, loop), rel=1e-9)
+
+
+def test_local_worst_of_two_falls():
+    # falls through 1 at 1 kHz and at 1 MHz, the worse phase at either
+    magnitude = np.interp(np.log10(GRID), [0, 3, 4, 5, 6, 8], [2, 0, -1, 1, 0, -2])
+    for low_phase, high_phase in ((-60.0, -150.0), (-150.0, -60.0)):
+        phase = np.where(GRID < 3e4, low_phase, high_phase)
+        loop = 10**magnitude * np.exp(1j * np.radians(phase))
+        margin, crossing, count = local_margin(GRID, loop)
+        assert count == 2
+        assert margin == pytest.approx(30.0, abs=1e-6)
+        assert crossing == pytest.approx(1e3 if low_phase < high_phase else 1e6, rel=1e-6)
+
+
+def test_local_loop_below_one():
+    with pytest.raises(ValueError, match="never reaches 1"):
+        local_margin(GRID, 0.8 * poles(GRID, 1e4, 2e6))
+
+
+def test_local_loop_crossing_beyond_sweep():
+    with pytest.raises(ValueError, match="end of the sweep"):
+        local_margin(GRID, 1e6 * poles(GRID, 1e4, 1e9))
+
+
+def test_local_margin_bad_input():
+    loop = 300 * poles(GRID, 1e4, 2e6)
+    with pytest.raises(ValueError):
+        local_margin(GRID[:-1], loop)
+    with pytest.raises(ValueError):
+        local_margin(GRID[::-1], loop)
+    broken = loop.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError):
+        local_margin(GRID, broken)
+    broken[10] = 0
+    with pytest.raises(ValueError):
+        local_margin(GRID, broken)
 
 
 # FOURIER_COMPONENT
