@@ -1,4 +1,4 @@
-* ratchop loop margins, differential and common mode, clock held in each phase
+* ratchop loop margins, clock held in each phase and in reset
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include held.sp
 
@@ -93,6 +93,72 @@ foreach phase 1 2
   let loop_im = imag(loop)
   wrdata cm{$phase}i.txt loop_re loop_im
   alterparam cmi = 0
+
+  * booster loops, broken between each booster and the gate quad
+  foreach side a b
+    alterparam boost{$side} = 1
+    reset
+    ac dec 20 10 1g
+    let loop = -v(g{$side})/v(g{$side}x)
+    let loop_re = real(loop)
+    let loop_im = imag(loop)
+    wrdata boost{$side}{$phase}v.txt loop_re loop_im
+    alterparam boost{$side} = 0
+    alterparam boost{$side}i = 1
+    reset
+    ac dec 20 10 1g
+    let returned = i(vinj{$side})
+    let loop = returned/(1-returned)
+    let loop_re = real(loop)
+    let loop_im = imag(loop)
+    wrdata boost{$side}{$phase}i.txt loop_re loop_im
+    alterparam boost{$side}i = 0
+  end
+
+  * vgcm buffer, loaded by the Rb strings
+  alterparam buffer = 1
+  reset
+  ac dec 20 10 1g
+  let loop = -v(fx)/v(fxg)
+  let loop_re = real(loop)
+  let loop_im = imag(loop)
+  wrdata buffer{$phase}v.txt loop_re loop_im
+  alterparam buffer = 0
+  alterparam bufferi = 1
+  reset
+  ac dec 20 10 1g
+  let returned = i(vinjg)
+  let loop = returned/(1-returned)
+  let loop_re = real(loop)
+  let loop_im = imag(loop)
+  wrdata buffer{$phase}i.txt loop_re loop_im
+  alterparam bufferi = 0
 end
+
+* HELD RESET
+* In reset every node has a DC path, so the fixtures are opened. The reset
+* switches hang the virtual grounds, with the input capacitors behind them,
+* on vgcm.
+alterparam ck0 = 0
+alterparam rst0 = 1
+alterparam rfix = 1e15
+alterparam buffer = 1
+reset
+op
+print v(rst) v(vgcm) v(vgp) v(vgn) v(fx) v(q1) v(q2) > opreset.txt
+ac dec 20 10 1g
+let loop = -v(fx)/v(fxg)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata buffer0v.txt loop_re loop_im
+alterparam buffer = 0
+alterparam bufferi = 1
+reset
+ac dec 20 10 1g
+let returned = i(vinjg)
+let loop = returned/(1-returned)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata buffer0i.txt loop_re loop_im
 .endc
 .end

@@ -24,7 +24,7 @@ PAIR_SATURATION_MV = 150.0  # about 5 UT at 85 C, the pair being near weak inver
 # NOISE GROUPS
 # Ahead of the folding-node chopper the noise is folded from the odd harmonics
 # of the chopping frequency. Behind it, it stays at baseband.
-FRONT_BLOCKS = {"xvgbias", "xtrimdac", "xcaps"}
+FRONT_BLOCKS = {"xvgref", "xvgbuf", "xvgrb", "xtrimdac", "xcaps"}
 BACK_BLOCKS = {"xcmfb", "xbias", "xclkgen"}
 
 # The core may be extracted, flat and renumbered, so its devices are grouped by
@@ -36,7 +36,7 @@ BACK_NETS = {"sp", "sn", "tp", "tn", "up", "un", "ga", "gb", "gp", "gn"}
 FRONT_OTA = {"xtail", "xsinkp", "xsinkn", "xsrcp", "xsrcn"}
 BACK_OTA = {"xcasnp", "xcasnn", "xcaspp", "xcaspn", "xboostp", "xboostn", "xloadpa", "xloadpb", "xloadna",
             "xloadnb"}
-RB_DEVICES = ("r.xvgbias.xrbp", "r.xvgbias.xrbn")
+RB_DEVICES = ("r.xvgrb.xrbp", "r.xvgrb.xrbn")
 FLOOR_PSD = 1e-40  # V^2/Hz, stands in for an empty group
 
 
@@ -94,6 +94,12 @@ def check_held_op(folder):
 
 
 # STABILITY
+# The booster loops are broken at ga and gb, the vgcm buffer at its shunt gate,
+# held in each phase; buffer0 is the vgcm buffer held in reset.
+LOCAL_LOOPS = ("boosta", "boostb", "buffer")
+RESET_HIGH_V = 1.0
+RESET_VG_MV = 10.0
+
 
 def read_loop(folder, name):
     """Loop gain from a voltage and a current injection at the same break (Middlebrook's formula).
@@ -115,9 +121,21 @@ def gain_db_at(frequency, loop_gain, point):
     return float(np.interp(math.log(point), np.log(frequency), 20 * np.log10(np.abs(loop_gain))))
 
 
+def check_held_reset(folder):
+    """Raises unless the reset run held rst, every input-chopper gate, and both virtual grounds at vgcm."""
+    path = Path(folder) / "opreset.txt"
+    values = read_values(path, ["v(rst)", "v(vgcm)", "v(vgp)", "v(vgn)", "v(q1)", "v(q2)"])
+    if min(values["v(rst)"], values["v(q1)"], values["v(q2)"]) < RESET_HIGH_V:
+        raise ValueError(f"{path}: the amplifier is not held in reset")
+    for side in ("v(vgp)", "v(vgn)"):
+        if abs(values[side] - values["v(vgcm)"]) > RESET_VG_MV / 1e3:
+            raise ValueError(f"{path}: {side} is {1e3 * (values[side] - values['v(vgcm)']):.3g} mV from vgcm")
+
+
 def stability(folder):
     folder = Path(folder)
     fixture, margin = check_held_op(folder)
+    check_held_reset(folder)
     figures, margins, gains = {}, [], []
     for phase in PHASES:
         for loop in ("dm", "cm"):
@@ -130,6 +148,20 @@ def stability(folder):
                 gains.append(gain_db_at(frequency, loop_gain, 1e3))
     figures["pm_deg"] = measure.worst(margins, "min")
     figures["loop_gain_db"] = measure.worst(gains, "min")
+    figures["pm_cmfb_deg"] = measure.worst([figures[f"pm_cm{phase}_deg"] for phase in PHASES], "min")
+
+    # Local loops are read at their own crossover, every fall through 1 counted.
+    falls = 0
+    for name in [f"{loop}{phase}" for phase in PHASES for loop in LOCAL_LOOPS] + ["buffer0"]:
+        phase_margin, crossing, count = measure.local_margin(*read_loop(folder, name))
+        figures[f"pm_{name}_deg"] = phase_margin
+        figures[f"ugf_{name}_khz"] = crossing / 1e3
+        falls = max(falls, count)
+    figures["pm_boost_deg"] = measure.worst([figures[f"pm_boost{side}{phase}_deg"] for side in "ab" for phase in PHASES],
+                                            "min")
+    figures["pm_vgcm_deg"] = measure.worst([figures[f"pm_buffer{phase}_deg"] for phase in PHASES], "min")
+    figures["pm_vgcm_reset_deg"] = figures["pm_buffer0_deg"]
+    figures["local_falls"] = falls
     figures["fixture_na"] = fixture
     figures["sat_margin_mv"] = margin
     return figures

@@ -16,7 +16,7 @@ WEIGHTS = [8 / (math.pi**2 * k**2) for k in (1, 3, 5, 7, 9)]
 PAIR = "m.xcore.xinpair.xm1.msky130_fd_pr__pfet_01v8_lvt"
 CASCODE = "m.xota.xcasnp.msky130_fd_pr__nfet_01v8"
 SWITCH = "m.xcore.xchop_fold.xb1n.msky130_fd_pr__nfet_01v8"
-RB = "r.xvgbias.xrbp1.rbody"
+RB = "r.xvgrb.xrbp1.rbody"
 
 # The core as the run's cells.spice gives it: by hierarchy from the schematic,
 # flat and renumbered once extracted.
@@ -71,12 +71,37 @@ def write_loop(folder, name, loop, frequency=LOOP_GRID):
                                                    "loop_im": measured.imag})
 
 
-def stability_folder(folder, second_poles):
+def write_reset_op(folder, rst=1.8, q2=1.8, vgp=0.3):
+    lines = [f"v(rst) = {rst}", "v(vgcm) = 0.3", f"v(vgp) = {vgp}", "v(vgn) = 0.3", "v(fx) = 0.66", "v(q1) = 1.8",
+             f"v(q2) = {q2}"]
+    (folder / "opreset.txt").write_text("\n".join(lines) + "\n")
+
+
+LOCAL_GRID = np.geomspace(10.0, 1e9, 161)
+LOCAL_NAMES = [f"{loop}{phase}" for phase in held.PHASES for loop in held.LOCAL_LOOPS] + ["buffer0"]
+
+
+def local_loop(second):
+    """A local loop of DC gain 300 and poles at 10 kHz and second."""
+    return 300 / ((1 + 1j * LOCAL_GRID / 1e4) * (1 + 1j * LOCAL_GRID / second))
+
+
+def local_margin_of(second):
+    return held.measure.local_margin(LOCAL_GRID, local_loop(second))[0]
+
+
+def stability_folder(folder, second_poles, local_poles=None):
     for phase in held.PHASES:
         write_op(folder, phase)
         for loop in ("dm", "cm"):
             write_loop(folder, f"{loop}{phase}", two_pole(1e4, 10.0, second_poles[f"{loop}{phase}"]))
+    write_reset_op(folder)
+    for name in LOCAL_NAMES:
+        write_loop(folder, name, local_loop((local_poles or {}).get(name, 5e7)), frequency=LOCAL_GRID)
     return folder
+
+
+ALL_FAST = {"dm1": 1e7, "cm1": 1e7, "dm2": 1e7, "cm2": 1e7}
 
 
 def margin_of(second):
@@ -117,6 +142,59 @@ def test_stability_worst_margin(tmp_path, weak):
     assert figures["ugf_dm1_khz"] == pytest.approx(1e2 if weak != "dm1" else 78.6, rel=0.01)
 
 
+@pytest.mark.parametrize("weak", ["cm1", "cm2"])
+def test_stability_cmfb_margin(tmp_path, weak):
+    figures = held.stability(stability_folder(tmp_path, {**ALL_FAST, weak: 1e5}))
+    assert figures["pm_cmfb_deg"] == pytest.approx(margin_of(1e5), abs=0.05)
+    assert figures["pm_cmfb_deg"] == figures["pm_deg"]
+
+
+def test_stability_local_known_margin(tmp_path):
+    figures = held.stability(stability_folder(tmp_path, ALL_FAST, {name: 5e6 for name in LOCAL_NAMES}))
+    expected = 180 - math.degrees(math.atan(2.6506e6 / 1e4) + math.atan(2.6506e6 / 5e6))
+    assert 61 < expected < 64
+    for name in ("pm_boost_deg", "pm_vgcm_deg", "pm_vgcm_reset_deg"):
+        assert figures[name] == pytest.approx(expected, abs=0.05)
+    assert figures["ugf_boosta1_khz"] == pytest.approx(2650.6, rel=1e-3)
+    assert figures["local_falls"] == 1
+
+
+@pytest.mark.parametrize("weak", LOCAL_NAMES)
+def test_stability_local_worst(tmp_path, weak):
+    figures = held.stability(stability_folder(tmp_path, ALL_FAST, {weak: 2e6}))
+    weak_margin, strong_margin = local_margin_of(2e6), local_margin_of(5e7)
+    assert weak_margin < 50 < 80 < strong_margin
+    assert figures[f"pm_{weak}_deg"] == pytest.approx(weak_margin, abs=1e-9)
+    row = "pm_boost_deg" if weak.startswith("boost") else "pm_vgcm_reset_deg" if weak == "buffer0" else "pm_vgcm_deg"
+    for name in ("pm_boost_deg", "pm_vgcm_deg", "pm_vgcm_reset_deg"):
+        assert figures[name] == pytest.approx(weak_margin if name == row else strong_margin, abs=1e-9)
+    # the local loops leave the figures of the amplifier's own loops alone
+    assert figures["pm_deg"] == pytest.approx(margin_of(1e7), abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["boostb2", "buffer0"])
+def test_stability_local_never_crosses(tmp_path, name):
+    folder = stability_folder(tmp_path, ALL_FAST)
+    write_loop(folder, name, 0.002 * local_loop(5e7), frequency=LOCAL_GRID)
+    with pytest.raises(ValueError, match="never reaches 1"):
+        held.stability(folder)
+
+
+def test_stability_local_crosses_beyond_sweep(tmp_path):
+    folder = stability_folder(tmp_path, ALL_FAST)
+    write_loop(folder, "buffer1", 1e5 * local_loop(5e9), frequency=LOCAL_GRID)
+    with pytest.raises(ValueError, match="end of the sweep"):
+        held.stability(folder)
+
+
+@pytest.mark.parametrize("change", [{"rst": 0.0}, {"q2": 0.0}, {"vgp": 0.35}])
+def test_stability_not_in_reset(tmp_path, change):
+    folder = stability_folder(tmp_path, ALL_FAST)
+    write_reset_op(folder, **change)
+    with pytest.raises(ValueError):
+        held.stability(folder)
+
+
 def test_stability_loop_gain(tmp_path):
     figures = held.stability(stability_folder(tmp_path, {"dm1": 1e7, "cm1": 1e7, "dm2": 1e7, "cm2": 1e7}))
     assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(1e4 / math.hypot(1, 100)), abs=0.01)
@@ -147,11 +225,25 @@ def test_stability_same_phase_twice(tmp_path):
         held.stability(folder)
 
 
-@pytest.mark.parametrize("garble", ["missing", "text", "short", "no_value"])
+@pytest.mark.parametrize("garble", ["missing", "text", "short", "no_value", "missing_local", "local_text",
+                                    "local_grid", "missing_reset", "reset_text"])
 def test_stability_garbled(tmp_path, garble):
     folder = stability_folder(tmp_path, {"dm1": 1e7, "cm1": 1e7, "dm2": 1e7, "cm2": 1e7})
     if garble == "missing":
         (folder / "cm2i.txt").unlink()
+    elif garble == "missing_local":
+        (folder / "boostb2i.txt").unlink()
+    elif garble == "local_text":
+        text = (folder / "buffer1v.txt").read_text()
+        (folder / "buffer1v.txt").write_text(text.replace("e+", "e*", 3))
+    elif garble == "local_grid":
+        write_loop(folder, "shifted", local_loop(5e7), frequency=1.001 * LOCAL_GRID)
+        (folder / "boosta1i.txt").write_text((folder / "shiftedi.txt").read_text())
+    elif garble == "missing_reset":
+        (folder / "opreset.txt").unlink()
+    elif garble == "reset_text":
+        text = (folder / "opreset.txt").read_text()
+        (folder / "opreset.txt").write_text(text.replace("v(vgn) = 0.3", "v(vgn) = nan"))
     elif garble == "text":
         (folder / "dm1v.txt").write_text(" frequency loop_re loop_im\n1 2 x\n2 3 4\n")
     elif garble == "short":
