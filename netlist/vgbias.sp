@@ -31,7 +31,7 @@ xnfol1 fx vb vgcm vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 xnfol2 fx vb vgcm vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnfol3 fx vb vgcm vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnshunt vgcm sg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccomp fx vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xccomp fx vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF; 50 fF put the crossover above the vgcm pole
 xoffcm vgcm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xofffx fx pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends vgbuf
@@ -49,8 +49,13 @@ xrbn2 rbn1 rbn2 vss sky130_fd_pr__res_high_po w=0.35 l=4180
 xrbn3 rbn2 vgcm vss sky130_fd_pr__res_high_po w=0.35 l=4180
 
 * Minimum-area NMOS, so the injected charge is about 0.2 fC per side.
-xswp vgp rst vgcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswn vgn rst vgcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* In reset the switches hang both virtual grounds (about 24 pF behind their
+* on-resistance) on vgcm, and the buffer's loop then fell at 40 dB a decade
+* through its crossover. The resistor isolates that load from the buffer. It is
+* shared, so the switches still join vgp and vgn directly.
+xriso vgcm vgr vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kOhm, 0.3 us with the input capacitors
+xswp vgp rst vgr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswn vgn rst vgr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends vgrb
 
 .subckt vgbias vgp vgn rst pd vbp vdd vss
