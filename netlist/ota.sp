@@ -28,6 +28,11 @@ xloadpa gam vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xloadpb ga vbp gam vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadna gbm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadnb gb vbp gbm vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each booster loop crosses over near 2 MHz on these capacitors. Without them
+* it crossed at 6 to 7 MHz with 38 to 53 degrees of margin, against the pole
+* of the folding node.
+xcboostp ga vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF
+xcboostn gb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * PMOS SOURCES
 * 8 P units each; chopped by the top quad of the folding-node chopper.
