@@ -29,9 +29,15 @@ xrc ns vss vss sky130_fd_pr__res_high_po w=0.35 l=71 $ 70 kOhm, 1 uA at tt
 * NMOS BIAS AND CASCODE
 * vcn sits one resistor drop above vbn. The sum of that PTAT drop and the
 * vbn-to-cascode Vgs difference holds the N unit drain at 0.27 to 0.38 V.
+* vbn is the CMFB's reference for the sink gates, and the CMFB moves the output
+* common mode by exactly cmc - vbn. The N unit's drain therefore sits a second
+* PTAT drop below its gate, near the folding nodes where the sinks run (0.25 to
+* 0.45 V over the corners). With the unit diode-connected the sinks needed up to
+* 7.8 mV more than vbn at ff_85C_1v98.
 xp5 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrn vcn vbn vss sky130_fd_pr__res_xhigh_po w=0.35 l=31.9 $ 235 kOhm
-xn5 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N unit
+xrnd vbn vnd vss sky130_fd_pr__res_high_po w=0.35 l=405 $ about 400 kOhm, the type of xrc so the drop tracks I_U
+xn5 vnd vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N unit
 
 * PMOS CASCODE
 * Replica of the consumer cascode below a resistor drop from vdd. The hvt

@@ -87,7 +87,10 @@ xr3p cmc rstb vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * release and the refresh took it out at 0.64 a period, which set the start-up.
 * 20 kOhm halves, on in reset only (about 50 uA), hold it near 40 mV.
 xrdp1 rd1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrdp2 rd2 rstb rd1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* xrdp2 is off after release with VDD/2 across it. At L = 0.15 it leaked 19 nA
+* into vref at ff_85C_1v98; at L = 0.35 and twice the width it leaks under 1 pA
+* with the same on-resistance.
+xrdp2 rd2 rstb rd1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrdrt rd2 vref vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kOhm
 xrdrb vref rd3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrdn1 rd3 rst rd4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
