@@ -20,7 +20,9 @@ FIGURES = {
     "clkgen": [("dead_q_ns", None, "ns", "10 to 30"), ("dead_p_ns", None, "ns", "10 to 30"),
                ("overlap_f_min_ns", min, "ns", "at least 1"), ("overlap_f_max_ns", max, "ns", "at most 3"),
                ("reset_droop_v", max, "V", "at most 0.18")],
-    "stability": [("pm_deg", min, "deg", "at least 55"), ("loop_gain_db", min, "dB", "")],
+    "stability": [("pm_deg", min, "deg", "at least 55"), ("loop_gain_db", min, "dB", ""),
+                  ("pm_cmfb_deg", min, "deg", "at least 55"), ("pm_boost_deg", min, "deg", "at least 55"),
+                  ("pm_vgcm_deg", min, "deg", "at least 55"), ("pm_vgcm_reset_deg", min, "deg", "at least 55")],
     "startup": [("settle_us", max, "us", "at most 100"), ("ripple100_mv", max, "mV", "at most 50")],
 }
 
