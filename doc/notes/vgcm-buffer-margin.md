@@ -21,7 +21,7 @@ The stability bench breaks the loop at the shunt's gate (vgbuf port sg) with vol
 - xccomp is 0.8 pF (20 x 20 um MIM).
 - A high_po resistor of about 10 kOhm sits between vgcm and the reset switches, shared by both. Above about 1 MHz the buffer sees the resistor and not the input capacitors. Because it is shared, the switches still join vgp and vgn directly, so the differential settling in reset is unchanged. The common mode of the virtual grounds follows vgcm with a time constant near 0.3 us.
 
-Trials on a scratch copy of the held deck at typical (settled fixture values, no settling transient) with 0.8 pF on fx gave about 28 deg in reset without the resistor, 72 deg with 10 kOhm and 77 deg with 20 kOhm. We took 10 kOhm for the shorter settling in reset.
+Trials on a scratch copy of the held deck at tt_27C_1v80 (settled fixture values, no settling transient, margin read at the last sweep point above unity gain) with 0.8 pF on fx gave about 28 deg in reset without the resistor and 72 deg with 10 kOhm. The stability bench with 20 kOhm gave 76.6 deg. We took 10 kOhm for the shorter settling in reset.
 
 ## Result
 
