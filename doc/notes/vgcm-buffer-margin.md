@@ -13,8 +13,8 @@ The stability bench breaks the loop at the shunt's gate (vgbuf port sg) with vol
 
 ## Causes
 
-- In operation the crossover, near gm of the shunt over the capacitance on fx, lay above the pole of vgcm, gm of the followers over the Rb capacitance (near 13 MHz at typical).
-- In reset the virtual grounds put a pole near 400 kHz and a zero near 10 MHz (the switches' on-resistance with the input capacitors) on vgcm, and the loop fell at 40 dB a decade between them. A larger xccomp alone moved the crossover into that region: with 0.4 pF on fx the margin in operation rose to about 64 deg at tt_27C_1v80, and the margin in reset fell to about 29 deg.
+- In operation the crossover, near gm of the shunt over the capacitance on fx, lay above the pole of vgcm, gm of the followers over the Rb capacitance (near 13 MHz at typical by hand).
+- In reset the virtual grounds put a pole near 400 kHz and a zero near 10 MHz (by hand) (the switches' on-resistance with the input capacitors) on vgcm, and the loop fell at 40 dB a decade between them. A larger xccomp alone moved the crossover into that region: with 0.4 pF on fx the margin in operation rose to about 64 deg at tt_27C_1v80, and the margin in reset fell to about 29 deg.
 
 ## Fix
 
