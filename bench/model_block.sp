@@ -1,23 +1,25 @@
 * ratchop model parameters, held-phase operating point and terminal .ac runs
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-.include model_fixture.sp
+.include model_held.sp
 
 .control
 save all @m.xdut.xota.xtail.msky130_fd_pr__pfet_01v8[id]
 
-* OFFSET CURRENT AND DAC STEP
-dc vcase 0 3 1
+* OFFSET CURRENT AND DAC STEPS
+dc vcase 0 5 1
 let idiff = 1e9*(i(vop)-i(von))
 let idiff1_zero_na = idiff[0]
 let idiff1_plus_na = idiff[1]
 let idiff2_plus_na = idiff[2]
 let idiff2_zero_na = idiff[3]
+let idiff2_minus_na = idiff[4]
+let idiff1_minus_na = idiff[5]
 let icm_max_na = vecmax(abs(1e9*(i(vop)+i(von))))
 let cmc_v = v(xdut.cmc)[0]
 let vbn_v = v(xdut.vbn)[0]
 let tail_min_ua = vecmin(abs(1e6*@m.xdut.xota.xtail.msky130_fd_pr__pfet_01v8[id]))
 let source_dvt_uv = 1e6*(@m.xdut.xota.xsrcp.msky130_fd_pr__pfet_01v8[delvto] - @m.xdut.xota.xsrcn.msky130_fd_pr__pfet_01v8[delvto])
-print idiff1_zero_na idiff1_plus_na idiff2_plus_na idiff2_zero_na icm_max_na tail_min_ua source_dvt_uv cmc_v vbn_v
+print idiff1_zero_na idiff1_plus_na idiff2_plus_na idiff2_zero_na idiff2_minus_na idiff1_minus_na icm_max_na tail_min_ua source_dvt_uv cmc_v vbn_v
 
 * TERMINAL RUNS
 * One drive at a time in each phase at code 0.
@@ -32,5 +34,13 @@ foreach case 0 3
     alter @vac{$drive}[acmag] = 0
   end
 end
+
+* FEEDBACK PLATES
+* With the input and feedback choppers open, the plate drive sees what the
+* outputs recharge at every feedback chopper edge.
+alter vcase dc = 6
+alter @vacplate[acmag] = 1
+ac dec 10 10 100k
+wrdata plate.txt v(xdut.bp) v(xdut.bn) i(vmvgp) i(vmvgn)
 .endc
 .end

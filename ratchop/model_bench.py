@@ -17,10 +17,13 @@ LOW = 100.0   # conductances, where no capacitor path adds a real part
 COMMON_MODE = 50.0
 PROBE_CODE = 15
 BLOCK_FIGURES = ["idiff1_zero_na", "idiff1_plus_na", "idiff2_plus_na", "idiff2_zero_na",
-                 "icm_max_na", "tail_min_ua", "source_dvt_uv", "cmc_v", "vbn_v"]
+                 "idiff2_minus_na", "idiff1_minus_na", "icm_max_na", "tail_min_ua", "source_dvt_uv", "cmc_v", "vbn_v"]
+INJECTION_FIGURES = ["injection_na_per_v"]
+BIAS_RESISTORS = tuple(name.replace("r.", "r.xdut.", 1) for name in held.RB_DEVICES)
 CMFB_SPLIT = 0.05
 SIGNAL = 2e-3
 DUTY_ERROR = 0.01  # CLK at 50.5 % or 49.5 %, the datasheet's limits
+ARMS = {"cmrr_db": 5e3, "cmrr_500_db": 500.0}  # the datasheet's largest bridge arm, and the harness's
 
 
 # FILES
@@ -61,6 +64,15 @@ def block_currents(values):
     if not step > 0:
         raise ValueError(f"DAC step {step * 1e9:.4g} nA: positive codes must inject into jp")
     return chopped["zero"], step
+
+
+def negative_step(values):
+    """Chopped output current per code below zero, in A, from the runs with TRIM4 set."""
+    chopped = {code: (values[f"idiff2_{code}_na"] - values[f"idiff1_{code}_na"]) / 2e9 for code in ("zero", "minus")}
+    step = (chopped["zero"] - chopped["minus"]) / PROBE_CODE
+    if not step > 0:
+        raise ValueError(f"DAC step {step * 1e9:.4g} nA: negative codes must inject into jn")
+    return step
 
 
 def response(sweeps, drive, point, positive, negative=None):
@@ -140,6 +152,44 @@ def device_group(name, core):
     return kind
 
 
+def plate_capacitance(path):
+    """Switched feedback plate to ground per side, in F, with the feedback chopper open.
+
+    A differential current drives the chopper side of the plates; what reaches
+    the held virtual grounds through Cfb is left out.
+    """
+    frequency, table = read_sweep(path)
+    omega = 2 * math.pi * HIGH
+    # Each side takes half the drive's unit current for half of the differential voltage.
+    plate = at(frequency, table["v(xdut.bp)"] - table["v(xdut.bn)"], HIGH)
+    reached = at(frequency, table["i(vmvgp)"] - table["i(vmvgn)"], HIGH)
+    total = (1 / plate).imag / omega
+    capacitance = total - abs((reached / plate).imag) / omega
+    if not capacitance > 0:
+        raise ValueError(f"{path}: switched plate {capacitance:.4g} F")
+    return capacitance
+
+
+def bias_noise(folder):
+    """Differential noise current of both Rb strings into the held virtual grounds (A^2/Hz), and its frequencies."""
+    path = Path(folder) / "noise_vg.txt"
+    columns = held.read_columns(path)
+    totals = held.device_totals(columns)
+    squares = [value**2 for name, value in totals.items() if name.startswith(BIAS_RESISTORS)]
+    if len(squares) < 2:
+        raise ValueError(f"{path.name}: {len(squares)} bias resistor strings found")
+    current = sum(squares)
+    if not np.all(current > 0):
+        raise ValueError(f"{path.name}: the bias resistors make no noise")
+    return columns["time"], current
+
+
+def injection(folder):
+    """d(I(INP) - I(INN))/dVcm of the input chopper, in A/V."""
+    values = measure.printed_values((Path(folder) / "inject.txt").read_text(), INJECTION_FIGURES)
+    return values["injection_na_per_v"] * 1e-9
+
+
 def cmfb_load(folder):
     """Refresh conductance per side from the two signs of the output split."""
     currents = {sign: measure.printed_values((Path(folder) / f"cmfb_{sign}.txt").read_text(), ["idiff"])["idiff"]
@@ -164,6 +214,8 @@ def build(folder, header, netlist, temperature, rarm=500.0, params="", noise=Tru
     text = runs.compose(runs.ROOT / "bench/model_block.sp", header, netlist, extra)
     values = measure.printed_values(runs.simulate(folder, "block", text), BLOCK_FIGURES)
     offset, step = block_currents(values)
+    step_negative = negative_step(values)
+    cplate = plate_capacitance(folder / "plate.txt")
 
     text = runs.compose(runs.ROOT / "bench/model_cmfb.sp", header, netlist,
                         f".param vcmc={values['cmc_v']:.6g} vvbn={values['vbn_v']:.6g}")
@@ -176,11 +228,13 @@ def build(folder, header, netlist, temperature, rarm=500.0, params="", noise=Tru
         phases.append(phase_terms(sweeps, rarm))
     mean = {name: sum(phase[name] for phase in phases) / len(phases)
             for name in ("gm", "ctot", "cfb", "gout", "cout", "ron_in", "tau_in", "cin", "tau_fb", "rb")}
-    model = Model(offset_current=offset, step=step, gcmfb=gcmfb, temperature=temperature + 273.15, **mean)
+    model = Model(offset_current=offset, step=step, step_negative=step_negative, cplate=cplate, gcmfb=gcmfb,
+                  temperature=temperature + 273.15, **mean)
 
     sides = [Side(*(sum(getattr(phase["sides"][index], name) for phase in phases) / len(phases)
                     for name in ("cin", "ctot", "rb"))) for index in (0, 1)]
-    # The conversion that no chopper reverses is the same in both held phases.
+    # The folding chopper reverses the pair's part of the conversion with the
+    # phase, so what reaches the output is the mean of the two held phases.
     conversion = sum(phase["conversion"] for phase in phases) / len(phases)
     built = {"model": model, "values": values, "sides": sides, "conversion": conversion}
 
@@ -189,10 +243,12 @@ def build(folder, header, netlist, temperature, rarm=500.0, params="", noise=Tru
         runs.simulate(folder, "noise", text)
         spectra = [ota_noise(folder, case, netlist) for case in CASES.values()]
         frequency = spectra[0][0]
-        if any(part[0].shape != frequency.shape or not np.allclose(part[0], frequency) for part in spectra):
-            raise ValueError("the phases' noise runs differ in frequency")
+        bias_frequency, bias = bias_noise(folder)
+        if any(part.shape != frequency.shape or not np.allclose(part, frequency)
+               for part in [spectra[1][0], bias_frequency]):
+            raise ValueError("the noise runs differ in frequency")
         built["noise"] = (frequency, sum(part[1] for part in spectra) / len(spectra),
-                          sum(part[2] for part in spectra) / len(spectra))
+                          sum(part[2] for part in spectra) / len(spectra), bias)
     return built
 
 
@@ -235,11 +291,16 @@ def main(argv):
 
     if mode == "cmrr":
         positive, negative = built["sides"]
-        figures = {"cmrr_db": cmrr(model, positive, negative, built["conversion"], duty_error=DUTY_ERROR),
-                   "cmrr_ota_db": cmrr(model, positive, negative, built["conversion"], duty_error=0.0),
-                   "conversion_ns": abs(built["conversion"]) * 1e9,
-                   "cin_mismatch_ppm": (positive.cin - negative.cin) / model.cin * 1e6,
-                   "rb_mismatch_ppm": (positive.rb - negative.rb) / model.rb * 1e6}
+        runs.simulate(folder, "inject", runs.compose(runs.ROOT / "bench/model_inject.sp", header, netlist,
+                                                     f".param vcmc={built['values']['cmc_v']:.6g}"))
+        current = injection(folder)
+        figures = {name: cmrr(model, positive, negative, built["conversion"], duty_error=DUTY_ERROR,
+                              injection=current, rarm=arm) for name, arm in ARMS.items()}
+        figures["cmrr_ota_db"] = cmrr(model, positive, negative, built["conversion"], duty_error=0.0)
+        figures["injection_pa_per_v"] = current * 1e12
+        figures["conversion_ns"] = abs(built["conversion"]) * 1e9
+        figures["cin_mismatch_ppm"] = (positive.cin - negative.cin) / model.cin * 1e6
+        figures["rb_mismatch_ppm"] = (positive.rb - negative.rb) / model.rb * 1e6
     else:
         figures = model_figures(built)
     if mode == "model":

@@ -150,11 +150,11 @@ def curves(folder, header, netlist, temperature, levels=LEVELS):
     figures["model_loop_gain_min"] = min(models[level].loop_gain for level in order)
 
     # noise density
-    noise_frequency, front, back = built["noise"]
+    noise_frequency, front, back, bias = built["noise"]
     points = sweep(*NOISE_SWEEP)
-    density = model.noise_density(points, noise_frequency, front, back)
+    density = model.noise_density(points, noise_frequency, front, back, bias)
     write_csv(folder / "noise.csv", {"frequency_hz": points, "density_nv": density * 1e9})
-    figures["model_noise_nv"] = model.noise(noise_frequency, front, back) * 1e9
+    figures["model_noise_nv"] = model.noise(noise_frequency, front, back, bias) * 1e9
 
     # ripple against trim code
     codes = np.array(trim.CODES)

@@ -28,6 +28,7 @@ class Model:
     """
     cin: float            # input capacitor, with the coupling that is chopped with it
     cfb: float            # feedback capacitor, with the coupling across it
+    cplate: float         # switched feedback plates to ground: chopper junctions, resistor, wiring
     ctot: float           # everything at the virtual ground: cin, cfb, pair, wiring
     cout: float           # output node with the virtual grounds held, loads included
     gm: float             # input pair, chopped through to the output
@@ -36,7 +37,8 @@ class Model:
     tau_in: float         # input plate time constant, bridge arm and input switch
     tau_fb: float         # feedback plate time constant, chopper and series resistor
     offset_current: float  # chopped output current at code 0, inputs shorted
-    step: float           # output current per trim code
+    step: float           # output current per positive trim code
+    step_negative: float  # output current per negative trim code, TRIM4 set
     ron_in: float         # input switch, for its noise
     rb: float             # bias resistor at each virtual ground
     temperature: float    # K
@@ -60,8 +62,8 @@ class Model:
 
     @property
     def switching_load(self):
-        """Cfb is reversed twice a period and each side recharges it to the output difference."""
-        return 4 * self.chopping_frequency * self.cfb
+        """Cfb and its switched plate are reversed twice a period, and each side recharges them to the output difference."""
+        return 4 * self.chopping_frequency * (self.cfb + self.cplate)
 
     @property
     def load_conductance(self):
@@ -101,33 +103,40 @@ class Model:
 
     def ripple(self, code):
         """Peak-to-peak differential triangle left by the residual chopped current."""
-        residual = abs(self.offset_current + code * self.step)
+        step = self.step if code >= 0 else self.step_negative
+        residual = abs(self.offset_current + code * step)
         return residual / (2 * self.chopping_frequency * self.load_capacitance)
 
     # NOISE
 
-    def noise_psd(self, frequency, ota_front, ota_back):
+    def noise_psd(self, frequency, ota_front, ota_back, bias_current=None):
         """Input-referred one-phase PSDs (V^2/Hz), ahead of and behind the choppers.
 
         ota_front and ota_back are the OTA's and core's differential densities at
         the virtual grounds. The bias resistors and the input switches are added
         here, because the held virtual grounds short them in the block run.
+        bias_current is the differential noise current (A^2/Hz) that both Rb
+        strings drive into the held virtual grounds. Without it each string is
+        taken as 4kT/Rb, which its distributed capacitance raises near the
+        chopping harmonics.
         """
         frequency = np.asarray(frequency, dtype=float)
         referral = (self.ctot / self.cin) ** 2
         kt4 = 4 * BOLTZMANN * self.temperature
-        bias = 2 * kt4 / (self.rb * (2 * math.pi * frequency * self.cin) ** 2)
+        if bias_current is None:
+            bias_current = np.full(frequency.shape, 2 * kt4 / self.rb)
+        bias = np.asarray(bias_current) / (2 * math.pi * frequency * self.cin) ** 2
         switch = 2 * kt4 * self.ron_in
         return referral * np.asarray(ota_front) + bias + switch, referral * np.asarray(ota_back)
 
-    def noise(self, frequency, ota_front, ota_back):
+    def noise(self, frequency, ota_front, ota_back, bias_current=None):
         """Chopped input-referred density in V/rtHz, averaged over the band."""
-        front, back = self.noise_psd(frequency, ota_front, ota_back)
+        front, back = self.noise_psd(frequency, ota_front, ota_back, bias_current)
         return measure.chopped_noise(frequency, front, back, self.chopping_frequency, BAND, HARMONICS)
 
-    def noise_density(self, points, frequency, ota_front, ota_back):
+    def noise_density(self, points, frequency, ota_front, ota_back, bias_current=None):
         """Chopped input-referred density in V/rtHz at each of the points."""
-        front, back = self.noise_psd(frequency, ota_front, ota_back)
+        front, back = self.noise_psd(frequency, ota_front, ota_back, bias_current)
         return measure.chopped_density(frequency, front, back, self.chopping_frequency, points, HARMONICS)
 
 
@@ -139,21 +148,26 @@ def virtual_ground_response(side, frequency):
     return s * side.rb * side.cin / (1 + s * side.rb * side.ctot)
 
 
-def cmrr(model, positive, negative, conversion, frequency=50.0, duty_error=0.0):
+def cmrr(model, positive, negative, conversion, frequency=50.0, duty_error=0.0, injection=0.0, rarm=500.0):
     """Common-mode rejection in dB at the input.
 
     conversion is the OTA's differential output current per volt of common
     mode at the virtual grounds that no chopper reverses. A differential
     virtual-ground voltage from the sides' mismatch is reversed by the folding
     chopper, and only its duty error (2D - 1) brings it to baseband.
+    injection is the change with the input common mode of the difference of
+    the DC currents that the input chopper's switches draw from INP and INN.
+    It flows through the bridge arms and the input switches ahead of every
+    chopper, so it is an input offset as it stands.
     """
-    if not (math.isfinite(abs(conversion)) and math.isfinite(duty_error)):
-        raise ValueError("conversion and duty error must be finite")
+    if not all(math.isfinite(value) for value in (abs(conversion), duty_error, injection, rarm)):
+        raise ValueError("conversion, duty error, injection and arm must be finite")
     response_p = virtual_ground_response(positive, frequency)
     response_n = virtual_ground_response(negative, frequency)
     common = (response_p + response_n) / 2
     differential = response_p - response_n
     error = model.ctot / model.cin * (conversion * common / model.gm + duty_error * differential)
+    error -= (rarm + model.ron_in) * injection
     if abs(error) == 0:
         raise ValueError("no common-mode error at all: the sides cannot be identical")
     return -20 * math.log10(abs(error))

@@ -1,9 +1,11 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ratchop import model_bench
+from ratchop import held, model_bench
 from ratchop.model_bench import at, cmfb_load, phase_terms, read_sweep
 
 FREQUENCY = np.array([10.0, 50.0, 100.0, 1e3, 1e4, 1e5])
@@ -145,3 +147,135 @@ def test_device_group():
     assert model_bench.device_group("m.xdut.xctrl.x1.msky130_fd_pr__nfet_01v8", core) == "back"
     with pytest.raises(ValueError):
         model_bench.device_group("m.xota.xtail.msky130_fd_pr__pfet_01v8", core)
+
+
+# TRIM SIGN BIT
+
+def test_negative_step_known_answer():
+    # chopped currents of -100 nA at code 0 and -1600 nA at code -15 give 100 nA a code
+    values = {"idiff1_zero_na": 90.0, "idiff2_zero_na": -110.0, "idiff1_minus_na": 1590.0, "idiff2_minus_na": -1610.0}
+    assert model_bench.negative_step(values) == pytest.approx(100e-9, rel=1e-9)
+    swapped = {**values, "idiff1_minus_na": -1610.0, "idiff2_minus_na": 1590.0}
+    with pytest.raises(ValueError):
+        model_bench.negative_step(swapped)
+
+
+# SWITCHED PLATE
+
+def write_plate(path, total, feedback):
+    s = 2j * math.pi * FREQUENCY
+    bp = 0.5 / (s * total)
+    reached = s * feedback * bp
+    columns = {"v(xdut.bp)": bp, "v(xdut.bn)": -bp, "i(vmvgp)": -reached, "i(vmvgn)": reached}
+    rows = [" ".join([f"{FREQUENCY[index]: .10e}"] + [f"{part: .10e}" for value in columns.values()
+                                                     for part in (value[index].real, value[index].imag)])
+            for index in range(FREQUENCY.size)]
+    header = " frequency " + " ".join(f"{name} {name}" for name in columns)
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def test_plate_capacitance_known_answer(tmp_path):
+    write_plate(tmp_path / "plate.txt", 125e-15, 100e-15)
+    assert model_bench.plate_capacitance(tmp_path / "plate.txt") == pytest.approx(25e-15, rel=1e-6)
+    write_plate(tmp_path / "plate.txt", 151e-15, 101e-15)
+    assert model_bench.plate_capacitance(tmp_path / "plate.txt") == pytest.approx(50e-15, rel=1e-6)
+
+
+def test_plate_capacitance_refuses_less_than_cfb(tmp_path):
+    write_plate(tmp_path / "plate.txt", 90e-15, 100e-15)
+    with pytest.raises(ValueError):
+        model_bench.plate_capacitance(tmp_path / "plate.txt")
+
+
+def test_plate_capacitance_missing_or_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        model_bench.plate_capacitance(tmp_path / "plate.txt")
+    write_plate(tmp_path / "plate.txt", 125e-15, 100e-15)
+    text = (tmp_path / "plate.txt").read_text()
+    (tmp_path / "plate.txt").write_text(text.replace("v(xdut.bn) v(xdut.bn)", "v(xdut.bx) v(xdut.bx)"))
+    with pytest.raises(KeyError):
+        model_bench.plate_capacitance(tmp_path / "plate.txt")
+
+
+# BIAS RESISTOR NOISE
+
+def write_noise(path, devices):
+    grid = np.geomspace(10, 1e6, 51)
+    columns = {"frequency": grid}
+    for name, value in devices.items():
+        columns[f"onoise_{name}"] = np.full(grid.size, value)
+        columns[f"onoise_{name}_thermal"] = np.full(grid.size, value)
+    columns["onoise_spectrum"] = np.full(grid.size, math.sqrt(sum(value**2 for value in devices.values())))
+    names = list(columns)
+    rows = [" ".join(f"{columns[name][index]: .10e}" for name in names) for index in range(grid.size)]
+    path.write_text(" " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
+    return grid
+
+
+def test_bias_noise_takes_both_strings_alone(tmp_path):
+    strings = [name.replace("r.", "r.xdut.", 1) + "1" for name in held.RB_DEVICES]
+    grid = write_noise(tmp_path / "noise_vg.txt", {strings[0]: 3e-14, strings[1]: 4e-14, "r.xdut.xcmfb.xrtop": 1e-12})
+    frequency, current = model_bench.bias_noise(tmp_path)
+    assert frequency == pytest.approx(grid)
+    assert current == pytest.approx(np.full(grid.size, 25e-28), rel=1e-6)
+
+
+def test_bias_noise_needs_both_strings(tmp_path):
+    strings = [name.replace("r.", "r.xdut.", 1) + "1" for name in held.RB_DEVICES]
+    write_noise(tmp_path / "noise_vg.txt", {strings[0]: 3e-14, "r.xdut.xcmfb.xrtop": 1e-12})
+    with pytest.raises(ValueError):
+        model_bench.bias_noise(tmp_path)
+    with pytest.raises(ValueError):
+        model_bench.bias_noise(tmp_path / "none")
+
+
+# INPUT CHOPPER INJECTION
+
+def test_injection(tmp_path):
+    (tmp_path / "inject.txt").write_text("injection_na_per_v = -2.5e-01\nip_low = 1e-10\n")
+    assert model_bench.injection(tmp_path) == pytest.approx(-2.5e-10)
+    (tmp_path / "inject.txt").write_text("injection_na_per_v = nan\n")
+    with pytest.raises(ValueError):
+        model_bench.injection(tmp_path)
+    (tmp_path / "inject.txt").write_text("ip_low = 1e-10\n")
+    with pytest.raises(ValueError):
+        model_bench.injection(tmp_path)
+    with pytest.raises(OSError):
+        model_bench.injection(tmp_path / "none")
+
+
+# BUILD FROM A RECORDED BLOCK RUN
+# tests/cases/model_block holds the files of one block run of the model
+# (tt_27C_1v80, mismatch sample 1, core extracted), cut to the rows that the
+# build reads and the figures that the block deck prints.
+
+RECORDED = Path(__file__).parent / "cases" / "model_block"
+
+
+def recorded_run(folder, name, text):
+    for path in RECORDED.glob("*.txt"):
+        shutil.copy(path, Path(folder) / path.name)
+    return (RECORDED / "block.log").read_text() if name == "block" else ""
+
+
+def test_build_from_recorded_block_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench.runs, "simulate", recorded_run)
+    built = model_bench.build(tmp_path, "* header", "/tmp/cells.spice", 27.0, noise=False)
+    model = built["model"]
+
+    # The conversion that the folding chopper reverses changes sign with the
+    # phase, and only what is left in both phases reaches the output.
+    phases = [model_bench.phase_terms({drive: read_sweep(RECORDED / f"ac_{case}_{drive}.txt")
+                                       for drive in model_bench.DRIVES}, 500.0)["conversion"]
+              for case in model_bench.CASES.values()]
+    assert phases[0].real * phases[1].real < 0
+    assert built["conversion"] == pytest.approx((phases[0] + phases[1]) / 2, rel=1e-9)
+    assert abs(built["conversion"]) < 0.01 * min(abs(value) for value in phases)
+
+    # printed currents: chopped -106.589 nA at code 0, 1220.244 nA at +15, -1437.231 nA at -15
+    assert model.offset_current == pytest.approx(-106.5892778e-9, rel=1e-6)
+    assert model.step == pytest.approx((1220.2443494 + 106.5892778) / 15 * 1e-9, rel=1e-6)
+    assert model.step_negative == pytest.approx((1437.2307609 - 106.5892778) / 15 * 1e-9, rel=1e-6)
+    assert model.step_negative != pytest.approx(model.step, rel=1e-3)
+    assert 10e-15 < model.cplate < 50e-15
+    assert model.cfb == pytest.approx(102.5e-15, rel=1e-3)

@@ -10,7 +10,7 @@ from ratchop.ratchop_model import Model
 LEVELS = [-0.4, -0.2, 0.0, 0.2, 0.4]
 INPUTS = np.linspace(-4e-3, 4e-3, 161)
 AMPLIFIER = dict(cin=10e-12, cfb=100e-15, ctot=12.2e-12, cout=23e-12, gm=400e-6, gout=5e-9, gcmfb=20e-9,
-                 tau_in=20e-9, tau_fb=20e-9, offset_current=0.0, step=100e-9, ron_in=1e3, rb=12.5e6,
+                 tau_in=20e-9, tau_fb=20e-9, offset_current=0.0, step=100e-9, step_negative=100e-9, cplate=25e-15, ron_in=1e3, rb=12.5e6,
                  temperature=300.0)
 
 

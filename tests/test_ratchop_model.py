@@ -7,7 +7,7 @@ from ratchop import trim
 from ratchop.ratchop_model import BOLTZMANN, Model, Side, cmrr, virtual_ground_response
 
 AMPLIFIER = dict(cin=10e-12, cfb=100e-15, ctot=12.2e-12, cout=23e-12, gm=400e-6, gout=5e-9, gcmfb=20e-9,
-                 tau_in=20e-9, tau_fb=20e-9, offset_current=0.0, step=100e-9, ron_in=1e3, rb=12.5e6,
+                 tau_in=20e-9, tau_fb=20e-9, offset_current=0.0, step=100e-9, step_negative=100e-9, cplate=25e-15, ron_in=1e3, rb=12.5e6,
                  temperature=300.0)
 
 
@@ -25,7 +25,7 @@ def test_ideal_ota_gives_the_capacitor_ratio():
 def test_loop_gain_by_hand():
     model = amplifier()
     beta = 100e-15 / 12.2e-12
-    load = 5e-9 + 4 * 100e3 * 100e-15 + 20e-9
+    load = 5e-9 + 4 * 100e3 * (100e-15 + 25e-15) + 20e-9
     assert model.beta == pytest.approx(beta)
     assert model.loop_gain == pytest.approx(400e-6 * beta / load)
     assert model.midband_gain == pytest.approx(100 / (1 + load / (400e-6 * beta)))
@@ -54,7 +54,7 @@ def test_bandwidth_by_hand():
     assert model.output_amplitude(2e-3, 0.0) == pytest.approx(2e-3 * model.midband_gain)
 
 
-@pytest.mark.parametrize("name", ["gm", "cfb", "cin", "gout", "rb", "temperature"])
+@pytest.mark.parametrize("name", ["gm", "cfb", "cin", "gout", "rb", "temperature", "cplate", "step_negative"])
 def test_parameters_must_be_positive(name):
     with pytest.raises(ValueError):
         amplifier(**{name: 0.0})
@@ -76,6 +76,26 @@ def test_ripple_by_hand():
     assert model.ripple(-3) == pytest.approx(40e-9 / (2 * 100e3 * load))
     assert model.ripple(-4) == pytest.approx(60e-9 / (2 * 100e3 * load))
     assert model.ripple(3) == pytest.approx(640e-9 / (2 * 100e3 * load))
+
+
+def test_ripple_takes_the_step_of_the_sign():
+    # 3.4 LSB of the positive step: with 80 nA below zero, -4 leaves 20 nA and -3 leaves 100 nA
+    model = amplifier(offset_current=340e-9, step_negative=80e-9)
+    load = model.load_capacitance
+    assert model.ripple(-4) == pytest.approx(20e-9 / (2 * 100e3 * load))
+    assert model.ripple(-3) == pytest.approx(100e-9 / (2 * 100e3 * load))
+    assert model.ripple(3) == pytest.approx(640e-9 / (2 * 100e3 * load))
+    assert trim.choose_code(model.ripple)[0] == -4
+    # a negative offset is trimmed by the positive step alone
+    other = amplifier(offset_current=-340e-9, step=80e-9, step_negative=100e-9)
+    assert trim.choose_code(other.ripple)[0] == 4
+
+
+def test_switched_plate_adds_to_the_load():
+    bare = amplifier(cplate=1e-21)
+    model = amplifier(cplate=50e-15)
+    assert model.load_conductance - bare.load_conductance == pytest.approx(4 * 100e3 * 50e-15, rel=1e-5)
+    assert model.loop_gain < bare.loop_gain
 
 
 @pytest.mark.parametrize("offset, code, sign_bit", [(3.4, -3, 1), (-3.6, 4, 0), (20.0, -15, 1), (-20.0, 15, 0)])
@@ -108,6 +128,20 @@ def test_noise_adds_the_bias_resistors_and_switches():
     assert at_chopping == pytest.approx(2 * kt4 / (12.5e6 * (2 * math.pi * 100e3 * 10e-12) ** 2) + 2 * kt4 * 1e3, rel=1e-3)
 
 
+def test_noise_takes_the_measured_bias_current():
+    # Rb's noise current at its measured level, twice that of 4kT/Rb above 10 kHz
+    frequency = np.geomspace(1, 2e6, 400)
+    floor = np.full(frequency.size, 1e-40)
+    model = amplifier(rb=12.5e6, ron_in=1e-6)
+    kt4 = 4 * BOLTZMANN * 300.0
+    current = np.where(frequency > 1e4, 4, 2) * kt4 / 12.5e6
+    front, _ = model.noise_psd(frequency, floor, floor, current)
+    plain, _ = model.noise_psd(frequency, floor, floor)
+    assert np.interp(100e3, frequency, front) == pytest.approx(2 * np.interp(100e3, frequency, plain), rel=1e-3)
+    assert np.interp(100.0, frequency, front) == pytest.approx(np.interp(100.0, frequency, plain), rel=1e-3)
+    assert model.noise(frequency, floor, floor, current) > model.noise(frequency, floor, floor)
+
+
 # COMMON MODE
 
 def test_virtual_ground_follows_the_input_above_the_rb_corner():
@@ -135,3 +169,18 @@ def test_cmrr_of_mismatched_sides_needs_a_duty_error():
         cmrr(model, positive, negative, 0.0, duty_error=0.0)
     worse = cmrr(model, positive, negative, 0.0, duty_error=0.02)
     assert cmrr(model, positive, negative, 0.0, duty_error=0.01) == pytest.approx(worse + 20 * math.log10(2))
+
+
+def test_cmrr_of_the_input_injection():
+    model = amplifier(ron_in=1e3)
+    side = Side(cin=10e-12, ctot=12.2e-12, rb=12.5e6)
+    conversion = 1e-15  # leaves the injection alone
+    injection = 2e-10  # A per volt of common mode
+    assert cmrr(model, side, side, conversion, injection=injection, rarm=5e3) == pytest.approx(
+        -20 * math.log10(6e3 * 2e-10), abs=1e-3)
+    # the arm counts with the switch: 6 kOhm against 1.5 kOhm is 12 dB
+    low = cmrr(model, side, side, conversion, injection=injection, rarm=500.0)
+    high = cmrr(model, side, side, conversion, injection=injection, rarm=5e3)
+    assert low - high == pytest.approx(20 * math.log10(4), abs=1e-3)
+    with pytest.raises(ValueError):
+        cmrr(model, side, side, conversion, injection=float("nan"))

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from ratchop import model_bench, runs
@@ -6,19 +8,9 @@ from ratchop.model_bench import block_currents
 from ratchop.runs import compose, has_mismatch, kit_section, spice_options
 from ratchop.trim_bench import window
 
-BLOCK_LOG = """\
-No. of Data Rows : 4
-source_dvt_uv = 8.3492179731e+02
-idiff1_zero_na = -4.333689104e+02
-idiff1_plus_na = -1.255571645e+03
-idiff2_plus_na = 1.2229274415e+03
-idiff2_zero_na = 4.0090684642e+02
-icm_max_na = 2.7136e+00
-tail_min_ua = 6.5427511895e+01
-cmc_v = 7.188568e-01
-vbn_v = 7.420329e-01
-supply              =  1.800000e+00 from=  1.000000e-04 to=  2.000000e-04
-"""
+# The printed figures of a recorded block run (test_model_bench), and a measure line.
+BLOCK_LOG = (Path(__file__).parent / "cases" / "model_block" / "block.log").read_text() + \
+    "supply              =  1.800000e+00 from=  1.000000e-04 to=  2.000000e-04\n"
 
 
 def block(offset_na, step_na, unchopped_na=-16.0, **extra):
@@ -36,8 +28,8 @@ def block(offset_na, step_na, unchopped_na=-16.0, **extra):
 
 def test_parse_figures():
     values = parse_figures(BLOCK_LOG, model_bench.BLOCK_FIGURES + ["supply"])
-    assert values["idiff1_zero_na"] == pytest.approx(-433.3689104)
-    assert values["idiff2_plus_na"] == pytest.approx(1222.9274415)
+    assert values["idiff1_zero_na"] == pytest.approx(106.36396157)
+    assert values["idiff2_plus_na"] == pytest.approx(1220.0193677)
     assert values["supply"] == pytest.approx(1.8)
 
 
@@ -56,8 +48,8 @@ def test_parse_figures_garbled(text):
 
 def test_block_currents_from_log():
     offset, step = block_currents(parse_figures(BLOCK_LOG, model_bench.BLOCK_FIGURES))
-    assert offset == pytest.approx(417.1379e-9, rel=1e-5)
-    assert step == pytest.approx(54.8074e-9, rel=1e-5)
+    assert offset == pytest.approx(-106.5891e-9, rel=1e-5)
+    assert step == pytest.approx(88.4556e-9, rel=1e-5)
 
 
 @pytest.mark.parametrize("offset_na, code", [(180.0, -4), (-180.0, 4), (120.0, -2), (-760.0, 15)])
