@@ -1,16 +1,17 @@
 * Shared bench fixture: supply, bridge, clock, enable, trim pins and loads.
 .include ../netlist/ratchop.sp
 
-.param vdd=1.8 per=10u tclk=2.5u ten=1u vin=0 fin=1k vdc=0 code0=0 code1=0 code2=0 code3=0 code4=0 duty=0.5 rarm=500
+.param vdd=1.8 per=10u tclk=2.5u ten=1u vin=0 fin=1k vdc=0 code0=0 code1=0 code2=0 code3=0 code4=0 duty=0.5 rarm=500 dcm=0
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * BRIDGE
-* Each arm is rarm (500 Ohm unless a run sets it) from the mid-rail common mode.
+* Each arm is rarm (500 Ohm unless a run sets it) from the mid-rail common mode,
+* which dcm moves.
 * vdc and the sine are split evenly between the two arms. The DC part is the
 * sine's offset, because a transient ignores the dc value of a source that has a sine.
-vcm cm 0 {vdd/2}
+vcm cm 0 {vdd/2 + dcm}
 vbrp brp cm sin({vdc/2} {vin/2} {fin} 0)
 vbrn brn cm sin({-vdc/2} {-vin/2} {fin} 0)
 rbrp brp inp {rarm}

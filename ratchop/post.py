@@ -41,6 +41,7 @@ def offset(folder, start=150e-6, periods=10):
     stop = start + periods * CHOP_PERIOD
     averages = measure.period_averages(time, vod, CHOP_PERIOD, start, periods)
     return {"offset_uv": abs(averages.mean()) / GAIN * 1e6,
+            "offset_signed_uv": averages.mean() / GAIN * 1e6,
             "ripple_pretrim_mv": measure.ripple_pp(time, vod, start, stop) * 1e3}
 
 

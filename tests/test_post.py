@@ -77,7 +77,10 @@ def test_offset_and_ripple(tmp_path):
     write_wave(tmp_path / "wave.txt", time, vod)
     figures = post.offset(tmp_path)
     assert figures["offset_uv"] == pytest.approx(30, rel=1e-3)
+    assert figures["offset_signed_uv"] == pytest.approx(-30, rel=1e-3)
     assert figures["ripple_pretrim_mv"] == pytest.approx(40, rel=1e-3)
+    write_wave(tmp_path / "wave.txt", time, chopped_output(time, 2e-3, 40e-3, 1e-6, 10e-6))
+    assert post.offset(tmp_path)["offset_signed_uv"] == pytest.approx(20, rel=1e-3)
 
 
 # STARTUP
