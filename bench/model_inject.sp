@@ -25,15 +25,15 @@ vt3 t3 0 0
 vt4 t4 0 0
 
 * COMMON MODE
-* dcm below mid-rail, then above it from 35 us.
-vicm icm 0 pwl(0 {-dcm} 35u {-dcm} 36u {dcm})
+* dcm below mid-rail, then above it from 25 us.
+vicm icm 0 pwl(0 {-dcm} 25u {-dcm} 26u {dcm})
 
 .control
-tran 50n 62.5u 0 50n
-meas tran ip_low avg i(vminp) from=12.5u to=32.5u
-meas tran in_low avg i(vminn) from=12.5u to=32.5u
-meas tran ip_high avg i(vminp) from=42.5u to=62.5u
-meas tran in_high avg i(vminn) from=42.5u to=62.5u
+tran 50n 42.5u 0 50n
+meas tran ip_low avg i(vminp) from=12.5u to=22.5u
+meas tran in_low avg i(vminn) from=12.5u to=22.5u
+meas tran ip_high avg i(vminp) from=32.5u to=42.5u
+meas tran in_high avg i(vminn) from=32.5u to=42.5u
 let injection_na_per_v = 1e9*((ip_high - in_high) - (ip_low - in_low))/(2*dcm_v)
 print injection_na_per_v ip_low in_low ip_high in_high > inject.txt
 .endc

@@ -10,6 +10,6 @@ With these, `signoff sim signoff/ratchop.toml model --corner tt_27C_1v80` (core 
 
 ## Input common mode
 
-The CMRR carried only the path through the duty error and the OTA's unchopped conversion. The input chopper's switches draw a DC current from INP and INN that depends on the input common mode, and a difference between the two flows through the bridge arms ahead of every chopper, so it is an input offset as it stands. A clocked block deck (`bench/model_inject.sp`, virtual grounds and outputs held, the clock generator running every chopper) reads that difference at the common mode 0.2 V below and above mid-rail. The model refers it through the arm and the input switch. In the `cmrr` bench at tt_27C_1v80 (two samples, core extracted) the injection is 28.7 and 47.7 pA/V, which alone gives 134.6 and 130.2 dB at 5 kOhm arms.
+The CMRR carried only the path through the duty error and the OTA's unchopped conversion. The input chopper's switches draw a DC current from INP and INN that depends on the input common mode, and a difference between the two flows through the bridge arms ahead of every chopper, so it is an input offset as it stands. A clocked block deck (`bench/model_inject.sp`, virtual grounds and outputs held, the clock generator running every chopper) reads that difference at the common mode 0.2 V below and above mid-rail. The model refers it through the arm and the input switch. In the `cmrr` bench at tt_27C_1v80 (two samples, core extracted) the injection is 28.8 and 47.9 pA/V, about 135 and 130 dB at 5 kOhm arms by itself, and the CMRR with the duty error at its limit is 133.9 and 127.7 dB at 5 kOhm arms and 140.9 and 130.1 dB at 500 Ohm.
 
 The transistor record (offset bench, 5 kOhm arms, common mode at 0.7 and 1.1 V, the same two samples) moved the offset by +0.037 and -0.097 uV, 140.7 and 132.3 dB. The model's term is within a factor of two of these and agrees in sign in the second sample only. A shift of a few hundredths of a microvolt is near what the offset bench can resolve, so the record bounds the term rather than checks its sign.
