@@ -24,7 +24,7 @@ PAIR_SATURATION_MV = 150.0  # about 5 UT at 85 C, the pair being near weak inver
 # NOISE GROUPS
 # Ahead of the folding-node chopper the noise is folded from the odd harmonics
 # of the chopping frequency. Behind it, it stays at baseband.
-FRONT_BLOCKS = {"xvgref", "xvgbuf", "xvgrb", "xtrimdac", "xcaps"}
+FRONT_BLOCKS = {"xvgbias", "xvgref", "xvgbuf", "xvgrb", "xtrimdac", "xcaps"}  # vgbias whole in the macro, its leaves in the held fixture
 BACK_BLOCKS = {"xcmfb", "xbias", "xclkgen"}
 
 # The core may be extracted, flat and renumbered, so its devices are grouped by

@@ -19,7 +19,7 @@ PROBE_CODE = 15
 BLOCK_FIGURES = ["idiff1_zero_na", "idiff1_plus_na", "idiff2_plus_na", "idiff2_zero_na",
                  "idiff2_minus_na", "idiff1_minus_na", "icm_max_na", "tail_min_ua", "source_dvt_uv", "cmc_v", "vbn_v"]
 INJECTION_FIGURES = ["injection_na_per_v"]
-BIAS_RESISTORS = tuple(name.replace("r.", "r.xdut.", 1) for name in held.RB_DEVICES)
+BIAS_RESISTORS = ("r.xdut.xvgbias.xrb.xrbp", "r.xdut.xvgbias.xrb.xrbn")  # the Rb strings inside the macro
 CMFB_SPLIT = 0.05
 SIGNAL = 2e-3
 DUTY_ERROR = 0.01  # CLK at 50.5 % or 49.5 %, the datasheet's limits

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ratchop import held, model_bench
+from ratchop import model_bench
 from ratchop.model_bench import at, cmfb_load, phase_terms, read_sweep
 
 FREQUENCY = np.array([10.0, 50.0, 100.0, 1e3, 1e4, 1e5])
@@ -145,6 +145,8 @@ def test_device_group():
     assert model_bench.device_group("m.xdut.xcore.x3.msky130_fd_pr__pfet_01v8_lvt", core) == "back"
     assert model_bench.device_group("m.xdut.xcore.x4.msky130_fd_pr__pfet_01v8_lvt", core) == "front"
     assert model_bench.device_group("m.xdut.xctrl.x1.msky130_fd_pr__nfet_01v8", core) == "back"
+    assert model_bench.device_group("m.xdut.xvgbias.xbuf.xnfol0.msky130_fd_pr__nfet_01v8", core) == "front"
+    assert model_bench.device_group("r.xdut.xvgbias.xrb.xrbp1", core) == "front"
     with pytest.raises(ValueError):
         model_bench.device_group("m.xota.xtail.msky130_fd_pr__pfet_01v8", core)
 
@@ -213,7 +215,7 @@ def write_noise(path, devices):
 
 
 def test_bias_noise_takes_both_strings_alone(tmp_path):
-    strings = [name.replace("r.", "r.xdut.", 1) + "1" for name in held.RB_DEVICES]
+    strings = [name + "1" for name in model_bench.BIAS_RESISTORS]
     grid = write_noise(tmp_path / "noise_vg.txt", {strings[0]: 3e-14, strings[1]: 4e-14, "r.xdut.xcmfb.xrtop": 1e-12})
     frequency, current = model_bench.bias_noise(tmp_path)
     assert frequency == pytest.approx(grid)
@@ -221,7 +223,7 @@ def test_bias_noise_takes_both_strings_alone(tmp_path):
 
 
 def test_bias_noise_needs_both_strings(tmp_path):
-    strings = [name.replace("r.", "r.xdut.", 1) + "1" for name in held.RB_DEVICES]
+    strings = [name + "1" for name in model_bench.BIAS_RESISTORS]
     write_noise(tmp_path / "noise_vg.txt", {strings[0]: 3e-14, "r.xdut.xcmfb.xrtop": 1e-12})
     with pytest.raises(ValueError):
         model_bench.bias_noise(tmp_path)
