@@ -103,30 +103,36 @@ foreach line q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b
 end
 
 * RESET HOLD AND RELEASE
-meas tran reset_q_min min v(q1) from=1u to=14.9u
-meas tran reset_q2_min min v(q2) from=1u to=14.9u
-meas tran reset_qb_max max v(q1b) from=1u to=14.9u
-meas tran reset_q2b_max max v(q2b) from=1u to=14.9u
+* Both the q and the p set must be fully on while rst is high.
+let reset_droop_v = 0
+foreach line q1 q2 p1 p2
+  meas tran reset_min_$line min v($line) from=1u to=14.9u
+  if vsupply - reset_min_$line > reset_droop_v
+    let reset_droop_v = vsupply - reset_min_$line
+  end
+end
+foreach line q1b q2b p1b p2b
+  meas tran reset_max_$line max v($line) from=1u to=14.9u
+  if reset_max_$line > reset_droop_v
+    let reset_droop_v = reset_max_$line
+  end
+end
 meas tran hold_q1_min min v(q1) from=14.9u to=19.9u
+meas tran hold_p1_min min v(p1) from=14.9u to=19.9u
 meas tran t_rst when v(rst)=$&half fall=1
 meas tran t_release_q1 when v(q1)=$&half fall=1 td=14u
 meas tran t_release_q2 when v(q2)=$&half fall=1 td=14u
+meas tran t_release_p2 when v(p2)=$&half fall=1 td=14u
 let t_release = t_release_q1
 if t_release_q2 < t_release_q1
   let t_release = t_release_q2
 end
 let rst_release_ns = 1e9*(t_release - t_rst)
-let reset_droop_v = vsupply - reset_q_min
-if vsupply - reset_q2_min > reset_droop_v
-  let reset_droop_v = vsupply - reset_q2_min
-end
-if reset_qb_max > reset_droop_v
-  let reset_droop_v = reset_qb_max
-end
-if reset_q2b_max > reset_droop_v
-  let reset_droop_v = reset_q2b_max
-end
+let rst_release_p_ns = 1e9*(t_release_p2 - t_rst)
 let release_dip_v = vsupply - hold_q1_min
+if vsupply - hold_p1_min > release_dip_v
+  let release_dip_v = vsupply - hold_p1_min
+end
 
 * SUPPLY CURRENT
 meas tran supply_avg avg i(vdd) from=19.95u to=39.95u
@@ -134,7 +140,7 @@ meas tran static_avg avg i(vdd) from=27u to=29u
 let supply_ua = -1e6*supply_avg
 let static_na = -1e9*static_avg
 
-print dead_q_ns dead_p_ns overlap_f_min_ns overlap_f_max_ns rst_release_ns skew_ns edge_ns
+print dead_q_ns dead_p_ns overlap_f_min_ns overlap_f_max_ns rst_release_ns rst_release_p_ns skew_ns edge_ns
 print reset_droop_v release_dip_v supply_ua static_na
 .endc
 .end

@@ -68,12 +68,17 @@ xq2x nq2 q2x vdd vss clkgen_inv
 xq2b q2x q2b vdd vss clkgen_inv wn=0.5 wp=1.5 $ 60 fF in about 1 ns
 
 * P SET
-xp1x a1 p1x vdd vss clkgen_inv
+* Both phases stay on through the reset hold, as the q set does. The outputs, bp
+* and bn are then one node, so Cfb leaves reset with no differential charge.
+* With one phase held, Cfb kept the output difference that the OTA's offset
+* current builds across the weak reset switches of the CMFB, and Rb alone
+* took the step out of the virtual grounds.
+xp1x a1 hold p1x vdd vss clkgen_nor2
 xp1 p1x p1 vdd vss clkgen_inv wn=0.6 wp=1.8 $ 80 fF in about 1 ns
-xp1b a1 p1b vdd vss clkgen_inv wn=0.6 wp=1.8 $ 80 fF in about 1 ns
-xp2x a2 p2x vdd vss clkgen_inv
+xp1b a1 hold p1b vdd vss clkgen_nor2 wn=0.6 wp=3.6 $ 80 fF in about 1 ns
+xp2x a2 hold p2x vdd vss clkgen_nor2
 xp2 p2x p2 vdd vss clkgen_inv wn=0.6 wp=1.8 $ 80 fF in about 1 ns
-xp2b a2 p2b vdd vss clkgen_inv wn=0.6 wp=1.8 $ 80 fF in about 1 ns
+xp2b a2 hold p2b vdd vss clkgen_nor2 wn=0.6 wp=3.6 $ 80 fF in about 1 ns
 
 * F SET
 * A phase turns off only after the other is on at its output line, then through two
