@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 
 from . import held, measure, post, runs
-from .ratchop_model import Model, Side, cmrr
+from .ratchop_model import Model, Ripple, Side, closed_loop_load, cmrr
 
 CASES = {1: 0, 2: 3}  # phase: case of the block deck at code 0
 DRIVES = ("ind", "inc", "vgd", "vgc", "outd")  # terminal pairs driven apart (d) or together (c)
+RIPPLE_DRIVES = ("vgd", "outd")
 PROBES = ("i(vop)", "i(von)", "i(vminp)", "i(vminn)", "i(vmvgp)", "i(vmvgn)", "v(inp)", "v(inn)",
           "v(xdut.ap)", "v(xdut.an)", "v(outp)", "v(outn)", "v(xdut.xcaps.bfp)", "v(xdut.xcaps.bfn)")
 HIGH = 100e3  # capacitances, at the chopping frequency
@@ -70,25 +71,30 @@ def response(sweeps, drive, point, positive, negative=None):
     return value - at(frequency, table[negative], point) if negative else value
 
 
-def phase_terms(sweeps, rarm):
-    """Terminal figures of one held phase, per side in differential mode.
+def capacitance_terms(sweeps):
+    """Ctot, Cout and Cfb of one held phase, per side in differential mode.
 
     A differential drive moves each terminal of its pair by half a volt, so a
-    difference of the two sides' currents is a per-side admittance.
+    difference of the two sides' currents is a per-side admittance. The output
+    sources take current out of the node, so its admittance is the negative.
     """
     omega = 2 * math.pi * HIGH
-    terms = {}
+    return {"ctot": response(sweeps, "vgd", HIGH, "i(vmvgp)", "i(vmvgn)").imag / omega,
+            "cout": -response(sweeps, "outd", HIGH, "i(vop)", "i(von)").imag / omega,
+            "cfb": abs(response(sweeps, "outd", HIGH, "i(vmvgp)", "i(vmvgn)").imag) / omega}
+
+
+def phase_terms(sweeps, rarm):
+    """Terminal figures of one held phase, per side in differential mode."""
+    omega = 2 * math.pi * HIGH
+    terms = capacitance_terms(sweeps)
 
     # virtual grounds apart
     terms["gm"] = abs(response(sweeps, "vgd", LOW, "i(vop)", "i(von)").real)
-    terms["ctot"] = response(sweeps, "vgd", HIGH, "i(vmvgp)", "i(vmvgn)").imag / omega
     terms["rb"] = 1 / response(sweeps, "vgd", sweeps["vgd"][0][0], "i(vmvgp)", "i(vmvgn)").real
 
     # outputs apart
-    # The output sources take current out of the node, so the admittance is the negative.
     terms["gout"] = -response(sweeps, "outd", LOW, "i(vop)", "i(von)").real
-    terms["cout"] = -response(sweeps, "outd", HIGH, "i(vop)", "i(von)").imag / omega
-    terms["cfb"] = abs(response(sweeps, "outd", HIGH, "i(vmvgp)", "i(vmvgn)").imag) / omega
     ratio = 1 / response(sweeps, "outd", HIGH, "v(xdut.xcaps.bfp)", "v(xdut.xcaps.bfn)")
     terms["tau_fb"] = ratio.imag / (omega * ratio.real)
 
@@ -194,6 +200,25 @@ def build(folder, header, netlist, temperature, rarm=500.0, params="", noise=Tru
         built["noise"] = (frequency, sum(part[1] for part in spectra) / len(spectra),
                           sum(part[2] for part in spectra) / len(spectra))
     return built
+
+
+def build_ripple(folder, header, netlist):
+    """The ripple's part of the model alone: the DC cases and two drives in each phase.
+
+    The CMFB's refresh load, the noise and the other drives do not reach the
+    ripple, so they are left out.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = runs.compose(runs.ROOT / "bench/model_ripple.sp", header, netlist)
+    values = measure.printed_values(runs.simulate(folder, "ripple", text), BLOCK_FIGURES)
+    offset, step = block_currents(values)
+    phases = [capacitance_terms({drive: read_sweep(folder / f"ac_{case}_{drive}.txt") for drive in RIPPLE_DRIVES})
+              for case in CASES.values()]
+    mean = {name: sum(phase[name] for phase in phases) / len(phases) for name in ("cout", "cfb", "ctot")}
+    if not (mean["cfb"] > 0 and mean["ctot"] > mean["cfb"]):
+        raise ValueError(f"Cfb {mean['cfb']} and Ctot {mean['ctot']} do not make a feedback factor")
+    return {"ripple": Ripple(offset, step, closed_loop_load(**mean)), "values": values}
 
 
 def model_figures(built):

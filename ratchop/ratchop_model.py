@@ -19,6 +19,37 @@ class Side:
     rb: float
 
 
+def closed_loop_load(cout, cfb, ctot):
+    """The output node in closed loop, where the virtual ground follows by beta."""
+    return cout - cfb / ctot * cfb
+
+
+@dataclass(frozen=True)
+class Ripple:
+    """The part of the model that sets the ripple after trim.
+
+    The offset current is the chopped output current at code 0, positive into
+    OUTP, and the step is the current of one code.
+    """
+    offset_current: float
+    step: float
+    load_capacitance: float
+    chopping_frequency: float = CHOPPING_FREQUENCY
+
+    def __post_init__(self):
+        for field in fields(self):
+            if not math.isfinite(getattr(self, field.name)):
+                raise ValueError(f"{field.name} = {getattr(self, field.name)}")
+        if not (self.step > 0 and self.load_capacitance > 0 and self.chopping_frequency > 0):
+            raise ValueError(f"step {self.step}, load {self.load_capacitance} and chopping frequency "
+                             f"{self.chopping_frequency} must be positive")
+
+    def ripple(self, code):
+        """Peak-to-peak differential triangle left by the residual chopped current."""
+        residual = abs(self.offset_current + code * self.step)
+        return residual / (2 * self.chopping_frequency * self.load_capacitance)
+
+
 @dataclass(frozen=True)
 class Model:
     """Differential half-circuit of the chopped amplifier.
@@ -73,8 +104,7 @@ class Model:
 
     @property
     def load_capacitance(self):
-        """The output node in closed loop, where the virtual ground follows by beta."""
-        return self.cout - self.beta * self.cfb
+        return closed_loop_load(self.cout, self.cfb, self.ctot)
 
     # GAIN
 
@@ -99,10 +129,12 @@ class Model:
 
     # RIPPLE
 
+    @property
+    def ripple_part(self):
+        return Ripple(self.offset_current, self.step, self.load_capacitance, self.chopping_frequency)
+
     def ripple(self, code):
-        """Peak-to-peak differential triangle left by the residual chopped current."""
-        residual = abs(self.offset_current + code * self.step)
-        return residual / (2 * self.chopping_frequency * self.load_capacitance)
+        return self.ripple_part.ripple(code)
 
     # NOISE
 

@@ -39,6 +39,11 @@ def spice_options(header):
     return words
 
 
+def statements(header):
+    """A header's statements with their spacing normalised, comments and blank lines left out."""
+    return [" ".join(line.split()) for line in header.split("\n") if line.strip() and not line.lstrip().startswith("*")]
+
+
 def trim_header(seed, mismatch=True, options=()):
     """tt_27C_1v80 with the sample's seed: the trim condition at every corner."""
     section = kit_section("tt_mm" if mismatch else "tt")

@@ -5,6 +5,7 @@ import pytest
 
 from ratchop import model_bench
 from ratchop.model_bench import at, cmfb_load, phase_terms, read_sweep
+from test_trim_bench import BLOCK_LOG
 
 FREQUENCY = np.array([10.0, 50.0, 100.0, 1e3, 1e4, 1e5])
 CIRCUIT = dict(gm=450e-6, ctot=12.4e-12, cfb=102e-15, gout=2e-9, cout=23e-12, ron=1.2e3, plate=10.3e-12,
@@ -145,3 +146,59 @@ def test_device_group():
     assert model_bench.device_group("m.xdut.xctrl.x1.msky130_fd_pr__nfet_01v8", core) == "back"
     with pytest.raises(ValueError):
         model_bench.device_group("m.xota.xtail.msky130_fd_pr__pfet_01v8", core)
+
+
+# RIPPLE PART ALONE
+
+def write_sweep(path, drive_table, names):
+    frequency, table = drive_table
+    columns = [frequency]
+    for name in names:
+        columns += [table[name].real, table[name].imag]
+    header = "frequency " + " ".join(f"{name} {name}" for name in names)
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)) + "\n")
+
+
+def test_capacitance_terms_known_answer():
+    drives = {drive: table for drive, table in sweeps().items() if drive in model_bench.RIPPLE_DRIVES}
+    terms = model_bench.capacitance_terms(drives)
+    assert terms == pytest.approx({"ctot": 12.4e-12, "cout": 23e-12, "cfb": 102e-15}, rel=1e-9)
+    del drives["outd"]
+    with pytest.raises(KeyError):
+        model_bench.capacitance_terms(drives)
+
+
+def fake_ripple_runs(monkeypatch, log, circuits):
+    """runs.simulate stand-in: the block log, and each phase's sweeps from its circuit."""
+    def simulate(folder, name, text):
+        assert name == "ripple" and text.startswith("* ratchop ripple parameters")
+        for case, circuit in zip(model_bench.CASES.values(), circuits):
+            for drive in model_bench.RIPPLE_DRIVES:
+                write_sweep(folder / f"ac_{case}_{drive}.txt", sweeps(circuit)[drive],
+                            ["i(vop)", "i(von)", "i(vmvgp)", "i(vmvgn)"])
+        return log
+    monkeypatch.setattr(model_bench.runs, "simulate", simulate)
+
+
+def test_build_ripple_known_answer(monkeypatch, tmp_path):
+    other = {**CIRCUIT, "cout": 25e-12, "cfb": 98e-15}
+    fake_ripple_runs(monkeypatch, BLOCK_LOG, [CIRCUIT, other])
+    ripple = model_bench.build_ripple(tmp_path, "* header", "/tmp/cells.spice")["ripple"]
+    cout, cfb, ctot = 24e-12, 100e-15, 12.4e-12
+    assert ripple.offset_current == pytest.approx(417.1379e-9, rel=1e-5)
+    assert ripple.step == pytest.approx(54.8074e-9, rel=1e-5)
+    assert ripple.load_capacitance == pytest.approx(cout - cfb * cfb / ctot, rel=1e-9)
+    assert ripple.ripple(-8) == pytest.approx(abs(417.1379e-9 - 8 * 54.8074e-9) / (2e5 * (cout - cfb * cfb / ctot)),
+                                              rel=1e-4)
+
+
+def test_build_ripple_missing_or_garbled(monkeypatch, tmp_path):
+    fake_ripple_runs(monkeypatch, BLOCK_LOG.replace("idiff2_zero_na", "idiff2_zero"), [CIRCUIT, CIRCUIT])
+    with pytest.raises(ValueError):
+        model_bench.build_ripple(tmp_path / "a", "* header", "/tmp/cells.spice")
+    fake_ripple_runs(monkeypatch, BLOCK_LOG, [CIRCUIT, {**CIRCUIT, "cfb": -102e-15, "cout": -23e-12}])
+    with pytest.raises(ValueError):
+        model_bench.build_ripple(tmp_path / "b", "* header", "/tmp/cells.spice")
+    monkeypatch.setattr(model_bench.runs, "simulate", lambda folder, name, text: BLOCK_LOG)
+    with pytest.raises(ValueError):
+        model_bench.build_ripple(tmp_path / "c", "* header", "/tmp/cells.spice")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ratchop import trim
-from ratchop.ratchop_model import BOLTZMANN, Model, Side, cmrr, virtual_ground_response
+from ratchop.ratchop_model import BOLTZMANN, Model, Ripple, Side, cmrr, virtual_ground_response
 
 AMPLIFIER = dict(cin=10e-12, cfb=100e-15, ctot=12.2e-12, cout=23e-12, gm=400e-6, gout=5e-9, gcmfb=20e-9,
                  tau_in=20e-9, tau_fb=20e-9, offset_current=0.0, step=100e-9, ron_in=1e3, rb=12.5e6,
@@ -76,6 +76,31 @@ def test_ripple_by_hand():
     assert model.ripple(-3) == pytest.approx(40e-9 / (2 * 100e3 * load))
     assert model.ripple(-4) == pytest.approx(60e-9 / (2 * 100e3 * load))
     assert model.ripple(3) == pytest.approx(640e-9 / (2 * 100e3 * load))
+
+
+def test_ripple_part_matches_the_model():
+    model = amplifier(offset_current=-230e-9)
+    part = model.ripple_part
+    assert part.load_capacitance == pytest.approx(model.cout - model.cfb**2 / model.ctot)
+    for code in (-15, 0, 2, 15):
+        assert part.ripple(code) == model.ripple(code)
+
+
+def test_ripple_alone_by_hand():
+    # 12 pF in closed loop: 100 nA left over is 100e-9 / (2 * 100e3 * 12e-12) = 41.7 mV
+    part = Ripple(offset_current=250e-9, step=50e-9, load_capacitance=12e-12)
+    assert part.ripple(-3) == pytest.approx(100e-9 / 2.4e-6)
+    assert part.ripple(-7) == pytest.approx(100e-9 / 2.4e-6)
+    assert part.ripple(3) == pytest.approx(400e-9 / 2.4e-6)
+    assert part.ripple(-5) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("fields", [{"step": 0.0}, {"step": -50e-9}, {"load_capacitance": -12e-12},
+                                    {"offset_current": float("nan")}, {"load_capacitance": float("inf")}])
+def test_ripple_alone_refuses_bad_values(fields):
+    values = {"offset_current": 250e-9, "step": 50e-9, "load_capacitance": 12e-12, **fields}
+    with pytest.raises(ValueError):
+        Ripple(**values)
 
 
 @pytest.mark.parametrize("offset, code, sign_bit", [(3.4, -3, 1), (-3.6, 4, 0), (20.0, -15, 1), (-20.0, 15, 0)])

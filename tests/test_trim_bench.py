@@ -3,8 +3,8 @@ import pytest
 from ratchop import model_bench, runs
 from ratchop.measure import printed_values as parse_figures
 from ratchop.model_bench import block_currents
-from ratchop.runs import compose, has_mismatch, kit_section, spice_options
-from ratchop.trim_bench import window
+from ratchop.runs import compose, has_mismatch, kit_section, spice_options, statements, trim_header
+from ratchop.trim_bench import check_same_draw, model_fraction, window
 
 BLOCK_LOG = """\
 No. of Data Rows : 4
@@ -128,3 +128,58 @@ def test_spice_options_drop_the_seed():
     header = "* tt sample 3\n.option seed=3 method=gear rshunt=1e11\n.temp 27\n"
     assert spice_options(header) == ["method=gear", "rshunt=1e11"]
     assert spice_options("* nothing\n") == []
+
+
+def signoff_header(corner, seed, section, temperature, vdd):
+    """A header shaped as signoff writes it: the kit section flattened, then the run's lines."""
+    lines = [f"* {corner} sample {seed}"]
+    lines += [line for line in kit_section(section) if line.strip() and not line.startswith("*")]
+    lines += [f".option seed={seed} method=gear rshunt=1e11", f".temp {temperature}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_statements_find_the_trim_condition():
+    condition = trim_header(3, True, ["method=gear", "rshunt=1e11"])
+    assert statements(signoff_header("tt_27C_1v80", 3, "tt_mm", 27, 1.8)) == statements(condition)
+    assert statements(signoff_header("tt_27C_1v80", 4, "tt_mm", 27, 1.8)) != statements(condition)
+    assert statements(signoff_header("ss_n40C_1v62", 3, "ss_mm", -40, 1.62)) != statements(condition)
+    assert statements(signoff_header("tt_85C_1v80", 3, "tt_mm", 85, 1.8)) != statements(condition)
+    assert statements(signoff_header("tt_27C_1v62", 3, "tt_mm", 27, 1.62)) != statements(condition)
+
+
+def test_statements_ignore_comments_and_spacing():
+    assert statements("* a\n\n.temp  27\n  .param vdd=1.8 \n") == [".temp 27", ".param vdd=1.8"]
+    assert statements("") == []
+
+
+# RIPPLE AGAINST THE MODEL AT THE CORNER
+
+@pytest.mark.parametrize("ripple, model, expected", [
+    (13e-3, 10e-3, 3e-3 / 5e-3),     # 3 mV apart, allowance 3 mV + 2 mV
+    (7e-3, 10e-3, 3e-3 / 5e-3),      # the same gap below the model
+    (29.6e-3, 10.4e-3, 19.2e-3 / 5.08e-3),
+    (4e-3, 0.0, 4e-3 / 3e-3),        # the floor alone
+    (20e-3, 20e-3, 0.0),
+])
+def test_model_fraction_known_answer(ripple, model, expected):
+    assert model_fraction(ripple, model) == pytest.approx(expected, rel=1e-9)
+
+
+def test_model_fraction_is_not_symmetric_in_its_arguments():
+    # the allowance follows the model's figure, not the transistors'
+    assert model_fraction(20e-3, 5e-3) == pytest.approx(15e-3 / 4e-3)
+    assert model_fraction(5e-3, 20e-3) == pytest.approx(15e-3 / 7e-3)
+
+
+@pytest.mark.parametrize("ripple, model", [(float("nan"), 1e-3), (1e-3, float("inf")), (-1e-3, 1e-3), (1e-3, -1e-3)])
+def test_model_fraction_refuses_bad_values(ripple, model):
+    with pytest.raises(ValueError):
+        model_fraction(ripple, model)
+
+
+def test_check_same_draw():
+    check_same_draw({"source_dvt_uv": 834.9218}, {"source_dvt_uv": 834.9219}, "here")
+    with pytest.raises(RuntimeError):
+        check_same_draw({"source_dvt_uv": 834.92}, {"source_dvt_uv": -834.92}, "here")
+    with pytest.raises(KeyError):
+        check_same_draw({"source_dvt_uv": 834.92}, {}, "here")
