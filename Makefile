@@ -5,6 +5,7 @@
 #   make crossings  the block benches and start-up at every crossing of the ranges (records)
 #   make flow   the logic through the stock OpenROAD flow, into build/flow
 #   make records-model  the model curves at three corners (records), then the datasheet plots
+#   make records-trim   the trim of 100 samples at the slow and fast corners (records)
 PYTHON ?= python3
 PLOT_PYTHON ?= $(PYTHON)
 SIGNOFF ?= signoff
@@ -18,7 +19,7 @@ CTRL_SP := build/ctrl/ratchop_ctrl.sp
 CTRL_V := build/ctrl/ratchop_ctrl.v
 CORE_GDS := build/layout/core.gds
 
-.PHONY: all build layout typical test crossings flow records-model plots clean
+.PHONY: all build layout typical test crossings flow records-model records-trim plots clean
 
 all: typical
 
@@ -75,6 +76,22 @@ records-model: build
 .PHONY: $(MODEL_RUNS)
 $(MODEL_RUNS): model-%:
 	$(SIGNOFF) sim records/ratchop_records.toml model_curves --corner $* --out build/records/model_$*
+
+# Trim tails: the trim bench on 100 samples at each corner, the corners side
+# by side, then the largest ripple of each. A corner that stops early still
+# leaves its samples to the summary, which lists every failure.
+TRIM_CORNERS := ss_n40C_1v62 ff_85C_1v98
+TRIM_SAMPLES ?= 100
+TRIM_JOBS ?= 3
+TRIM_RUNS := $(addprefix trim-,$(TRIM_CORNERS))
+
+records-trim: build
+	-$(MAKE) -k -j2 $(TRIM_RUNS)
+	$(PYTHON) -m ratchop.trim_records --samples $(TRIM_SAMPLES) $(addprefix build/records/trim_,$(TRIM_CORNERS))
+
+.PHONY: $(TRIM_RUNS)
+$(TRIM_RUNS): trim-%:
+	$(SIGNOFF) sim records/ratchop_records.toml trim --corner $* --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS) --out build/records/trim_$*
 
 # Datasheet plots: the model curves from build/records, the core from its GDS.
 # The fullscale and startup plots need a sign-off run's folders (FULLSCALE, STARTUP).
