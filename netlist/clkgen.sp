@@ -21,8 +21,9 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} 
 
 * DELAY STAGE
 * Long channels set about 4 ns a stage with their own gate load. At low overdrive the
-* mobility and threshold shifts over temperature partly cancel, which keeps the dead
-* time between 13 and 23 ns over the corners.
+* mobility and threshold shifts over temperature partly cancel. Over the crossings of
+* the ranges the dead time still spans 10.6 ns (fast, -40 C, 1.98 V) to 23.5 ns (slow,
+* 85 C, 1.62 V), against the own rows' 10 ns minimum.
 .subckt clkgen_delay a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice wn to balance the edges
