@@ -68,4 +68,4 @@ The trim bench now also builds the ripple's part of the model at the corner bein
 
 At tt_27C_1v80 the corner is the trim condition, so the model that chose the code is used again and no block run is added.
 
-The other rows that the reset reaches were run at one corner each on the committed netlist (`signoff sim`, whole circuit with the core extracted): the `startup` bench at ss_n40C_1v62 gives 67.5 to 71.5 us and 4.44 mV of ripple 100 us after enable, the `amp` bench at ss_n40C_1v62 gives 39.87 dB (39.87 dB for mismatch sample 1), and the `offset` bench at tt_27C_1v80 gives 0.13 and 0.88 uV for samples 1 and 2. The clock generator's own bench at the twelve crossings of `records/crossings.toml` gives dead times of 10.61 to 23.51 ns (q) and 10.63 to 23.56 ns (p), overlaps of 1.13 to 2.73 ns and a reset droop of at most 1.28 mV.
+The other rows that the reset reaches were run at one corner each on the committed netlist (`signoff sim`, whole circuit with the core extracted): the `startup` bench at ss_n40C_1v62 gives 67.5 to 71.5 us and 4.44 mV of ripple 100 us after enable, the `amp` bench at ss_n40C_1v62 gives 39.87 dB (39.865 to 39.876 dB over the three samples of gain_mismatch, 39.69 dB with 5 kOhm arms), and the `offset` bench at tt_27C_1v80 gives 0.13 and 0.88 uV for samples 1 and 2. The clock generator's own bench at the twelve crossings of `records/crossings.toml` gives dead times of 10.61 to 23.51 ns (q) and 10.63 to 23.56 ns (p), overlaps of 1.13 to 2.73 ns and a reset droop of at most 1.28 mV.
