@@ -21,8 +21,9 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} 
 
 * DELAY STAGE
 * Long channels set about 4 ns a stage with their own gate load. At low overdrive the
-* mobility and threshold shifts over temperature partly cancel, which keeps the dead
-* time between 13 and 23 ns over the corners.
+* mobility and threshold shifts over temperature partly cancel. Over the crossings of
+* the ranges the dead time still spans 10.6 ns (fast, -40 C, 1.98 V) to 23.5 ns (slow,
+* 85 C, 1.62 V), against the own rows' 10 ns minimum.
 .subckt clkgen_delay a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice wn to balance the edges
@@ -68,12 +69,17 @@ xq2x nq2 q2x vdd vss clkgen_inv
 xq2b q2x q2b vdd vss clkgen_inv wn=0.5 wp=1.5 $ 60 fF in about 1 ns
 
 * P SET
-xp1x a1 p1x vdd vss clkgen_inv
+* Both phases stay on through the reset hold, as the q set does. The outputs, bp
+* and bn are then one node, so Cfb leaves reset with no differential charge.
+* With one phase held, Cfb kept the output difference that the OTA's offset
+* current builds across the weak reset switches of the CMFB, and Rb alone
+* took the step out of the virtual grounds.
+xp1x a1 hold p1x vdd vss clkgen_nor2
 xp1 p1x p1 vdd vss clkgen_inv wn=0.6 wp=1.8 $ 80 fF in about 1 ns
-xp1b a1 p1b vdd vss clkgen_inv wn=0.6 wp=1.8 $ 80 fF in about 1 ns
-xp2x a2 p2x vdd vss clkgen_inv
+xp1b a1 hold p1b vdd vss clkgen_nor2 wn=0.6 wp=3.6 $ 80 fF in about 1 ns
+xp2x a2 hold p2x vdd vss clkgen_nor2
 xp2 p2x p2 vdd vss clkgen_inv wn=0.6 wp=1.8 $ 80 fF in about 1 ns
-xp2b a2 p2b vdd vss clkgen_inv wn=0.6 wp=1.8 $ 80 fF in about 1 ns
+xp2b a2 hold p2b vdd vss clkgen_nor2 wn=0.6 wp=3.6 $ 80 fF in about 1 ns
 
 * F SET
 * A phase turns off only after the other is on at its output line, then through two
