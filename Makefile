@@ -15,7 +15,9 @@ FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 
 CTRL_SP := build/ctrl/ratchop_ctrl.sp
-CTRL_V := build/ctrl/ratchop_ctrl.v
+CTRL_FLOW := build/ctrl/flow
+CTRL_ROUTED := $(CTRL_FLOW)/results/sky130hd/ratchop_ctrl/base
+CTRL_SOURCES := rtl/ratchop_ctrl.sv scripts/synth_ctrl.tcl ratchop/flow_bench.py $(wildcard flow/*)
 CORE_GDS := build/layout/core.gds
 
 .PHONY: all build layout typical test crossings flow records-model plots clean
@@ -24,14 +26,12 @@ all: typical
 
 build: $(CTRL_SP) build/gen/caps.sp layout
 
-# Logic: Yosys maps the RTL onto sky130_fd_sc_hd, then the gate netlist becomes a
-# SPICE subcircuit of the kit's cells, simulated as transistors.
-$(CTRL_V): rtl/ratchop_ctrl.sv scripts/synth_ctrl.tcl
-	mkdir -p build/ctrl
-	yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
-
-$(CTRL_SP): $(CTRL_V) scripts/ctrl_spice.py
-	$(PYTHON) scripts/ctrl_spice.py $(CTRL_V) $@
+# Logic: synthesised and placed and routed by the stock flow as `make flow` runs
+# it, each tool under a time limit, then the routed netlist and its extracted
+# wiring become a SPICE subcircuit of the kit's cells, simulated as transistors.
+$(CTRL_SP): $(CTRL_SOURCES) scripts/ctrl_spice.py
+	$(PYTHON) -m ratchop.flow_bench $(CTRL_FLOW)
+	$(PYTHON) scripts/ctrl_spice.py $(CTRL_ROUTED)/6_final.v $(CTRL_ROUTED)/6_final.spef $@
 
 # The MIM arrays are typed out by a script. Its output is committed as
 # netlist/caps.sp, and sign-off compares that copy with this one.
@@ -55,9 +55,9 @@ test: build
 crossings: build
 	$(PYTHON) scripts/crossings.py
 
-# The stock flow on the gate netlist of the build, and the timing of the
-# routed logic at the slow and fast corners
-flow: $(CTRL_V)
+# The stock flow on a netlist synthesised from the RTL in its own folder, and
+# the timing of the routed logic at the slow and fast corners
+flow:
 	$(PYTHON) -m ratchop.flow_bench build/flow
 
 # Model curves: the block runs at five output levels for each corner, one

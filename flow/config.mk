@@ -9,10 +9,10 @@ export SDC_FILE = $(FLOW_DIR)ratchop_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # SYNTHESIS
-# The flow places and routes the gate netlist of `make build`, the one that the
-# transistor runs simulate. Its own Yosys run was left out because Yosys and
-# its ABC process once hung on each other's pipe in a CI run (design notes).
-export SYNTH_NETLIST_FILES = $(abspath $(FLOW_DIR)../build/ctrl/ratchop_ctrl.v)
+# The flow places and routes a gate netlist that its runner (ratchop/flow_bench.py)
+# synthesises from the RTL under a time limit and passes as SYNTH_NETLIST_FILES.
+# The flow's own Yosys run was left out because Yosys and its ABC process once
+# hung on each other's pipe in a CI run (design notes).
 
 # CORNERS
 # Repair at the kit's slow and fast corners, the ones the figures are taken at.

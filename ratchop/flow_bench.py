@@ -1,6 +1,7 @@
 import json
 import os
 import shutil
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +14,13 @@ KIT_LIB_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 DESIGN = "ratchop_ctrl"
 VARIANT = "base"
 NUM_CORES = 2
+
+# Time limits in seconds, far above a good run on two busy cores (Yosys about
+# 2 s, the flow about 80 s, one timing session about 3 s). Yosys and its ABC
+# process once hung on each other's pipe, so every tool is bounded.
+SYNTH_LIMIT = 300
+FLOW_LIMIT = 1800
+STA_LIMIT = 300
 
 # Kit Liberty of each corner, as in flow/config.mk
 CORNERS = {
@@ -86,13 +94,39 @@ def environment(folder):
     return env
 
 
-def run(command, folder, env, log):
+def run(command, folder, env, log, limit):
+    """Run a tool in its own process group, and kill the group when it outlives limit."""
     with open(folder / log, "w") as output:
-        result = subprocess.run(command, cwd=folder, env=env, stdout=output, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
+        process = subprocess.Popen(command, cwd=folder, env=env, stdout=output, stderr=subprocess.STDOUT,
+                                   start_new_session=True)
+        try:
+            code = process.wait(timeout=limit)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise RuntimeError(f"{command[0]} did not end within {limit} s, see {folder / log}") from None
+    if code != 0:
         tail = (folder / log).read_text().splitlines()[-20:]
-        raise RuntimeError(f"{command[0]} failed ({result.returncode}), see {folder / log}:\n" + "\n".join(tail))
+        raise RuntimeError(f"{command[0]} failed ({code}), see {folder / log}:\n" + "\n".join(tail))
     return (folder / log).read_text()
+
+
+def synthesise(folder, env):
+    """The gate netlist from the RTL, by scripts/synth_ctrl.tcl, inside the run folder."""
+    netlist = folder / "synth" / f"{DESIGN}.v"
+    netlist.parent.mkdir(exist_ok=True)
+    netlist.unlink(missing_ok=True)
+    run(["yosys", "-c", str(ROOT / "scripts/synth_ctrl.tcl")], folder, dict(env, CTRL_NETLIST=str(netlist)),
+        "synth.log", SYNTH_LIMIT)
+    if not netlist.is_file():
+        raise RuntimeError(f"Yosys wrote no {netlist}")
+    return netlist
+
+
+def routed_files(folder):
+    """Routed netlist, extracted parasitics and database of a finished flow run."""
+    results = Path(folder) / "results/sky130hd" / DESIGN / VARIANT
+    return {"verilog": results / "6_final.v", "spef": results / "6_final.spef", "odb": results / "6_final.odb"}
 
 
 def main(argv):
@@ -103,16 +137,20 @@ def main(argv):
         raise ValueError("no output folder given and SIGNOFF_DIR is not set")
     folder = Path(target).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("logs", "objects", "reports", "results"):
+    for stale in ("logs", "objects", "reports", "results", "synth"):
         shutil.rmtree(folder / stale, ignore_errors=True)
     env = environment(folder)
 
+    # SYNTHESIS
+    # The flow routes a netlist made here from the RTL, never one left in build/.
+    netlist = synthesise(folder, env)
+
     # STOCK FLOW
     run(["make", "-f", f"{env['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-         f"WORK_HOME={folder}", f"FLOW_VARIANT={VARIANT}", f"NUM_CORES={NUM_CORES}"],
-        folder, env, "flow.log")
+         f"SYNTH_NETLIST_FILES={netlist}", f"WORK_HOME={folder}", f"FLOW_VARIANT={VARIANT}",
+         f"NUM_CORES={NUM_CORES}"], folder, env, "flow.log", FLOW_LIMIT)
 
-    results = folder / "results/sky130hd" / DESIGN / VARIANT
+    routed = routed_files(folder)
     logs = folder / "logs/sky130hd" / DESIGN / VARIANT
     drc_errors = route_drc_errors((logs / "5_2_route.json").read_text())
 
@@ -120,13 +158,13 @@ def main(argv):
     corners = {}
     for corner, lib in CORNERS.items():
         sta_env = dict(env, STA_LIB=f"{env['PDK_ROOT']}/{KIT_LIB_DIR}/{lib}",
-                       STA_ODB=str(results / "6_final.odb"), STA_SPEF=str(results / "6_final.spef"),
+                       STA_ODB=str(routed["odb"]), STA_SPEF=str(routed["spef"]),
                        STA_SDC=str(FLOW / "ratchop_ctrl.sdc"))
         for name in ("STA_LIB", "STA_ODB", "STA_SPEF"):
             if not Path(sta_env[name]).is_file():
                 raise RuntimeError(f"{sta_env[name]} is missing")
         text = run(["openroad", "-no_init", "-threads", "1", "-exit", str(FLOW / "sta.tcl")],
-                   folder, sta_env, f"sta_{corner}.log")
+                   folder, sta_env, f"sta_{corner}.log", STA_LIMIT)
         corners[corner] = corner_figures(text)
         print(f"{corner}: {corners[corner]}", file=sys.stderr)
 

@@ -1,8 +1,11 @@
 import json
+import os
+import time
 
 import pytest
 
-from ratchop.flow_bench import corner_figures, route_drc_errors, summary
+from ratchop import flow_bench
+from ratchop.flow_bench import corner_figures, route_drc_errors, run, summary
 
 STA_LOG = """\
 [INFO ODB-0227] LEF file: sky130_fd_sc_hd_merged.lef, created 437 library cells
@@ -74,3 +77,30 @@ def test_summary_worst_corner():
 def test_summary_no_corner():
     with pytest.raises(ValueError):
         summary(0, {})
+
+
+# TOOL RUNS
+
+def test_run_returns_log(tmp_path):
+    assert run(["sh", "-c", "echo routed"], tmp_path, dict(os.environ), "tool.log", 10) == "routed\n"
+
+
+def test_run_failure(tmp_path):
+    with pytest.raises(RuntimeError, match=r"failed \(3\)[\s\S]*stuck"):
+        run(["sh", "-c", "echo stuck; exit 3"], tmp_path, dict(os.environ), "tool.log", 10)
+
+
+def test_run_time_limit_ends_the_whole_group(tmp_path):
+    late = tmp_path / "late"
+    start = time.monotonic()
+    with pytest.raises(RuntimeError, match="within 0.5 s"):
+        run(["sh", "-c", f"(sleep 2; touch {late}) & sleep 30"], tmp_path, dict(os.environ), "tool.log", 0.5)
+    assert time.monotonic() - start < 5
+    time.sleep(2.5)
+    assert not late.exists()
+
+
+def test_synthesis_without_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow_bench, "run", lambda *args: "")
+    with pytest.raises(RuntimeError, match="wrote no"):
+        flow_bench.synthesise(tmp_path, dict(os.environ))
