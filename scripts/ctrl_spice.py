@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Convert the Yosys gate netlist of ratchop_ctrl into a SPICE subcircuit of kit cells."""
+"""Convert the routed netlist of ratchop_ctrl into a SPICE subcircuit of kit cells with its wiring."""
 
 import os
 import re
@@ -9,14 +9,19 @@ SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CONSTANT = {"1'h1": "vdd", "1'b1": "vdd", "1'h0": "vss", "1'b0": "vss"}
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "GCLK", "COUT", "SUM"}
 
-# ESTIMATED PARASITICS
+# The order of the RTL's ports, which netlist/ratchop.sp instantiates
+PORTS = ["clk", "en", "rdy", "ck", "pd", "rst"]
+
+# Taps, fill and decap carry no signal, so they are left out.
+PHYSICAL_ONLY = re.compile(r"sky130_fd_sc_hd__(tapvpwrvgnd|fill|decap)_\d+$")
+
+# JUNCTIONS
 # The kit's cell netlists carry no junction areas, which leaves the storage
 # nodes of the flip-flops and the latch with gate charge alone. Every device
-# gets the diffusion of a contacted 0.29 um strip and every net between cells a
-# short wire. These loads alone did not stop the solver upset of the flip-flops
-# (design notes).
+# gets the diffusion of a contacted 0.29 um strip.
 DIFFUSION_UM = 0.29
-WIRE_FF = 2.0
+
+SPEF_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
 
 
 def kit_spice():
@@ -120,6 +125,80 @@ def parse_module(source):
     return name, ports, aliases, cells
 
 
+def read_spef(text):
+    """Capacitance of each net of a SPEF, every node of a net lumped into one.
+
+    Returns the ground capacitance of each net and the coupling between each
+    pair of nets, in farads. A coupling is listed under both of its nets and
+    counted once.
+    """
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)", text, re.MULTILINE)
+    if not unit or unit.group(2).upper() not in SPEF_UNITS:
+        raise ValueError("SPEF has no readable *C_UNIT")
+    scale = float(unit.group(1)) * SPEF_UNITS[unit.group(2).upper()]
+
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text.split("*D_NET", 1)[0], re.MULTILINE))
+
+    def name(token):
+        head, colon, tail = token.partition(":")
+        return names.get(head, head) + colon + tail
+
+    blocks = re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)\s*\n(.*?)^\*END\s*$", text, re.MULTILINE | re.DOTALL)
+    if not blocks:
+        raise ValueError("SPEF has no *D_NET")
+    nets, pin_net, caps = {}, {}, []
+    for token, total, body in blocks:
+        net = name(token)
+        if net in nets:
+            raise ValueError(f"SPEF lists net {net} twice")
+        section, listed = None, 0.0
+        for line in body.splitlines():
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0].startswith("*") and not fields[0][1:].isdigit() and ":" not in fields[0]:
+                section = fields[0]
+                if section in ("*P", "*I") and len(fields) >= 2:
+                    pin_net[name(fields[1])] = net
+                    section = "*CONN"
+                continue
+            if section == "*CAP":
+                if len(fields) not in (3, 4):
+                    raise ValueError(f"net {net}: cannot read capacitance '{line.strip()}'")
+                value = float(fields[-1]) * scale
+                nodes = [name(field) for field in fields[1:-1]]
+                caps.append((net, nodes, value))
+                listed += value
+        nets[net] = float(total) * scale
+        if abs(listed - nets[net]) > 1e-3 * nets[net] + 1e-21:
+            raise ValueError(f"net {net}: capacitances add up to {listed:.4g} F, total {nets[net]:.4g} F")
+
+    def node_net(node):
+        if node in pin_net:
+            return pin_net[node]
+        base = node.rsplit(":", 1)[0]
+        if base in nets:
+            return base
+        raise ValueError(f"SPEF node {node} is on no net")
+
+    ground = dict.fromkeys(nets, 0.0)
+    couplings, seen = {}, {}
+    for net, nodes, value in caps:
+        if len(nodes) == 1:
+            ground[node_net(nodes[0])] += value
+            continue
+        key = tuple(sorted(nodes))
+        if key in seen:
+            if abs(seen[key] - value) > 1e-6 * value:
+                raise ValueError(f"coupling {key} listed as {seen[key]:.4g} and {value:.4g} F")
+            continue
+        seen[key] = value
+        pair = tuple(sorted(node_net(node) for node in nodes))
+        if pair[0] != pair[1]:
+            couplings[pair] = couplings.get(pair, 0.0) + value
+    return ground, couplings
+
+
 def resolve(aliases, ports):
     """Map every aliased net onto one name, keeping port and supply names."""
     parent = {}
@@ -143,17 +222,23 @@ def resolve(aliases, ports):
     return find
 
 
-def convert(verilog_path, spice_path):
+def convert(verilog_path, spef_path, spice_path):
     with open(verilog_path) as handle:
         name, ports, aliases, cells = parse_module(handle.read())
+    if sorted(ports) != sorted(PORTS):
+        raise ValueError(f"ports {ports}, expected {PORTS}")
+    with open(spef_path) as handle:
+        ground, couplings = read_spef(handle.read())
     order = read_port_order(kit_spice())
     find = resolve(aliases, ports)
 
     lines = [
-        f"* Generated by scripts/ctrl_spice.py from the Yosys netlist of {name}, do not edit",
-        f".subckt {name} {' '.join(ports)} vdd vss",
+        f"* Generated by scripts/ctrl_spice.py from the routed netlist of {name} and its",
+        "* extracted wiring capacitance, do not edit",
+        f".subckt {name} {' '.join(PORTS)} vdd vss",
     ]
-    wired = set()
+    cells = [cell for cell in cells if not PHYSICAL_ONLY.match(cell[1])]
+    wired, unused = set(), set()
     for instance, cell, pins in cells:
         if not cell.startswith("sky130_fd_sc_hd__"):
             raise ValueError(f"{instance} is not a kit cell: {cell}")
@@ -167,15 +252,26 @@ def convert(verilog_path, spice_path):
                 nodes.append(find(pins[pin]))
             elif pin in OUTPUT_PINS:
                 nodes.append(f"x{net_name(instance).strip('_')}_{pin.lower()}_open")
+                unused.add(nodes[-1])
             else:
                 raise ValueError(f"{instance}: input {pin} of {cell} is open")
         unknown = set(pins) - set(order[cell])
         if unknown:
             raise ValueError(f"{instance}: pins {sorted(unknown)} not on {cell}")
         lines.append(f"x{net_name(instance).strip('_')} {' '.join(nodes)} {cell}")
-        wired.update(node for node in nodes if node not in ("vdd", "vss") and not node.endswith("_open"))
-    for net in sorted(wired):
-        lines.append(f"cw{net.strip('_')} {net} vss {WIRE_FF}f")
+        wired.update(node for node in nodes if node not in ("vdd", "vss") and node not in unused)
+
+    # WIRING
+    nodes = {net_name(net): net for net in ground}
+    unknown = sorted(set(nodes) - wired - set(ports))
+    if unknown:
+        raise ValueError(f"SPEF nets {unknown} are not in the netlist")
+    for node in sorted(nodes):
+        if ground[nodes[node]] > 0:
+            lines.append(f"cg_{node} {node} vss {ground[nodes[node]]:.4e}")
+    for (first, second), value in sorted(couplings.items()):
+        if value > 0:
+            lines.append(f"cc_{net_name(first)}_{net_name(second)} {net_name(first)} {net_name(second)} {value:.4e}")
     lines.append(".ends")
     used = sorted({cell for _, cell, _ in cells})
     lines.append("")
@@ -187,10 +283,10 @@ def convert(verilog_path, spice_path):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: ctrl_spice.py IN.v OUT.sp")
+    if len(sys.argv) != 4:
+        sys.exit("usage: ctrl_spice.py ROUTED.v ROUTED.spef OUT.sp")
     try:
-        convert(sys.argv[1], sys.argv[2])
+        convert(*sys.argv[1:])
     except (OSError, ValueError) as error:
         sys.exit(f"ctrl_spice.py: {error}")
 
