@@ -14,14 +14,19 @@ set_load 0.02 [get_ports ck]        ;# the clock generator's input inverter
 
 # RESET RELEASE
 # The clock generator holds rst for six delay stages against a dead time of
-# four, so rst must fall within 5 ns of the CLK edge that also starts ck.
+# four, so rst must fall no more than two stages (about 5 ns at the fast
+# corner) before ck rises. Both leave within 5 ns of the CLK edge that releases
+# the reset, which bounds their skew. The bound on ck times the clock path
+# through the AND gate as data.
 set_max_delay 5 -to [get_ports rst]
+set_max_delay 5 -from [get_ports clk] -to [get_ports ck]
 
 # ASYNCHRONOUS INPUTS
 # EN and rdy only clear the sequencer (and give pd), and the capture
 # flip-flop resynchronises the release, so no hold or removal check applies.
 # The clear and pd are still bounded, to 1% of a half period.
 set_max_delay 50 -ignore_clock_latency -from [get_ports {en rdy}]
+set_max_delay 50 -to [get_ports pd]
 set_false_path -hold -from [get_ports {en rdy}]
 
 # CLOCK GATE
@@ -30,16 +35,18 @@ set_false_path -hold -from [get_ports {en rdy}]
 # before CLK rises and hold until CLK has fallen. The timer pairs a data
 # check's edges a period apart, and the multicycles restore the next rising
 # edge for setup and the same falling edge for hold.
-foreach enable [get_pins -of_objects [get_nets gate_open] -filter "direction == input"] {
-  set gate [get_cells -of_objects $enable]
-  foreach clock_pin [get_pins -of_objects $gate -filter "direction == input"] {
-    if {[get_full_name $clock_pin] eq [get_full_name $enable]} { continue }
-    set_data_check -rise_from $clock_pin -to $enable -setup 0
-    set_data_check -fall_from $clock_pin -to $enable -hold 0
-  }
-  set_multicycle_path -setup 1 -to $enable
-  set_multicycle_path -hold -1 -to $enable
+# A netlist without exactly one such pin stops the flow here, since the check
+# would otherwise vanish with a warning.
+set enables [get_pins -of_objects [get_nets gate_open] -filter "direction == input"]
+if {[llength $enables] != 1} {
+  error "clock gate: [llength $enables] enable pins on net gate_open, expected 1"
 }
-
-# Not timed: ck as data. It is the clock of the clock generator, which runs
-# from its edges alone and captures nothing against CLK.
+set enable [lindex $enables 0]
+set gate [get_cells -of_objects $enable]
+foreach clock_pin [get_pins -of_objects $gate -filter "direction == input"] {
+  if {[get_full_name $clock_pin] eq [get_full_name $enable]} { continue }
+  set_data_check -rise_from $clock_pin -to $enable -setup 0
+  set_data_check -fall_from $clock_pin -to $enable -hold 0
+}
+set_multicycle_path -setup 1 -to $enable
+set_multicycle_path -hold -1 -to $enable

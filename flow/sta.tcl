@@ -24,6 +24,34 @@ proc worst_slack_ns { delay } {
   return [format "%.4f" [expr { $worst * 1e9 }]]
 }
 
+# CONSTRAINED ENDS
+if {![check_setup -verbose -unconstrained_endpoints]} {
+  error "unconstrained endpoints"
+}
+
+# CLOCK GATE
+# The enable of the AND gate that makes ck must be timed by the data check of
+# the SDC, and must be launched by a falling CLK edge, since it may change only
+# while CLK is low. A latch of the wrong polarity launches it on the rising edge.
+set enables [get_pins -of_objects [get_nets gate_open] -filter "direction == input"]
+if { [llength $enables] != 1 } {
+  error "clock gate: [llength $enables] enable pins on net gate_open, expected 1"
+}
+foreach delay { max min } {
+  sta::redirect_string_begin
+  report_checks -to $enables -path_delay $delay -group_path_count 100 -endpoint_path_count 100 -format json
+  set report [sta::redirect_string_end]
+  set paths [regexp -all {"startpoint":} $report]
+  set checks [regexp -all {"type": "data_check"} $report]
+  set falling [regexp -all {"source_clock": "clk",\s*"source_clock_edge": "fall"} $report]
+  if { $checks == 0 || $checks != $paths } {
+    error "clock gate: $checks of $paths $delay paths to [get_full_name $enables] end in its data check"
+  }
+  if { $falling != $paths } {
+    error "clock gate: [expr { $paths - $falling }] of $paths $delay paths to [get_full_name $enables] are not launched by a falling CLK edge"
+  }
+}
+
 report_checks -path_delay max -group_path_count 20 -format end
 report_checks -path_delay min -group_path_count 20 -format end
 report_check_types -max_slew -max_capacitance -max_fanout -violators
