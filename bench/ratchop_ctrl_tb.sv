@@ -55,6 +55,17 @@ module ratchop_ctrl_tb;
         check(rst === 1'b1 && ck === 1'b0, "EN or rdy low without rst high and ck low");
     end
 
+  // GATE ENABLE
+  // The clock-gate latch may only change its output while CLK is low, or ck
+  // gets a runt or a cut pulse in silicon even where the RTL shows none. The
+  // asynchronous clear while EN or rdy is low is the one exception.
+  int gate_changes = 0;
+
+  always @(dut.gate_open) if (watching) begin
+    gate_changes++;
+    check(!(clk === 1'b1 && en === 1'b1 && rdy === 1'b1), "gate enable changed while CLK is high");
+  end
+
   // CK PULSES
   // A pulse must start on a CLK rising edge and end on the falling edge of
   // the same CLK pulse. The only other ending allowed is the asynchronous
@@ -322,8 +333,10 @@ module ratchop_ctrl_tb;
     // rdy falling while CLK is high.
     check(whole_pulses > 100, "too few whole ck pulses");
     check(cut_pulses == 13, "not every planned cut of a ck pulse was seen");
+    check(gate_changes > 100, "too few changes of the gate enable");
 
-    $display("whole ck pulses %0d, cut by the reset %0d", whole_pulses, cut_pulses);
+    $display("whole ck pulses %0d, cut by the reset %0d, gate enable changes %0d", whole_pulses, cut_pulses,
+             gate_changes);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
