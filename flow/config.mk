@@ -21,6 +21,13 @@ export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# CLOCK TREE
+# Four clock sinks need no balanced tree of clkbuf_8 cells and dummy loads.
+# One size of small clock buffer and no dummy loads keep the routed block, and
+# its transistor netlist in every whole-circuit run, small.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_2
+
 # FLOORPLAN
 # About ten cells. The die is set by the power grid, whose met4 and met5 stripes
 # repeat every 27 um, so the core holds one of each.
