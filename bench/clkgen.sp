@@ -1,13 +1,14 @@
 clkgen phase sets, dead time, overlap, skew and reset release
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/clkgen.sp
-.param vdd=1.8
+.param vdd=1.8 rst_skew=0
 
 * SUPPLY AND DRIVE
 vdd vdd 0 {vdd}
 vck ck_src 0 pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
 rck ck_src ck 100
-vrst rst_src 0 pwl(0 {vdd} 15u {vdd} 15.002u 0)
+* rst falls on the ck edge at 15 us, later by rst_skew (the logic's skew between the two)
+vrst rst_src 0 pwl(0 {vdd} {15u+rst_skew} {vdd} {15.002u+rst_skew} 0)
 rrst rst_src rst 100
 
 xdut ck rst q1 q1b q2 q2b p1 p1b p2 p2b f1 f1b f2 f2b vdd 0 clkgen

@@ -27,6 +27,13 @@ meas tran ck_running max v(ck) from=30u to=50u
 meas tran ck_disabled_v max v(ck) from=56u to=90u
 meas tran rst_disabled min v(rst) from=56u to=90u
 let rst_disabled_v = v(vdd)[0] - rst_disabled
-print ck_running ck_disabled_v rst_disabled_v
+
+* RELEASE SKEW
+* rst against ck on the CLK edge that releases the reset, positive when rst falls later
+let half = v(vdd)[0]/2
+meas tran t_ck_start when v(ck)=$&half rise=1
+meas tran t_rst_release when v(rst)=$&half fall=1
+let release_skew_ns = 1e9*(t_rst_release - t_ck_start)
+print ck_running ck_disabled_v rst_disabled_v release_skew_ns
 .endc
 .end

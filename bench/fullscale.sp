@@ -6,9 +6,10 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 1.2m 0 50n
+tran 50n 1.2m 0 $&tmax
 let vod = v(outp)-v(outn)
 let rst = v(xdut.rst)
-wrdata wave.txt vod rst
+let ck = v(xdut.ck)
+wrdata wave.txt vod rst ck
 .endc
 .end

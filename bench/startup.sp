@@ -11,10 +11,11 @@ foreach input 4m -4m
     alterparam vdc = $input
     alterparam ten = $enable
     reset
-    tran 50n 320u 0 50n
+    tran 50n 320u 0 $&tmax
     let vod = v(outp)-v(outn)
     let rst = v(xdut.rst)
-    wrdata case{$&case}.txt vod rst
+    let ck = v(xdut.ck)
+    wrdata case{$&case}.txt vod rst ck
     let case = case + 1
   end
 end

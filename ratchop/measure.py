@@ -171,6 +171,70 @@ def check_one_release(time, reset):
     return float(time[low[0]])
 
 
+def crossings(time, value, level):
+    """Interpolated times at which value rises and falls through level."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be equal arrays of 2 or more points")
+    above = value > level
+
+    def times(index):
+        fraction = (level - value[index]) / (value[index + 1] - value[index])
+        return time[index] + fraction * (time[index + 1] - time[index])
+
+    return times(np.flatnonzero(~above[:-1] & above[1:])), times(np.flatnonzero(above[:-1] & ~above[1:]))
+
+
+def check_clock_runs(time, clock, start, period, level, tolerance=0.05):
+    """Raises unless the clock rises at start and then once a period to the end.
+
+    A gated clock that drops a pulse with the reset low stretches one chopping
+    phase to a whole period, which the reset check alone does not see.
+    """
+    time = np.asarray(time, dtype=float)
+    if period <= 0 or not 0 < tolerance < 0.5:
+        raise ValueError("period must be positive and tolerance between 0 and 0.5")
+    rises, _ = crossings(time, clock, level)
+    rises = rises[rises > start - period / 2]
+    if rises.size == 0 or rises[0] > start + tolerance * period:
+        raise ValueError(f"the clock does not start at {start * 1e6:.2f} us")
+    gaps = np.diff(rises)
+    wrong = np.flatnonzero(np.abs(gaps - period) > tolerance * period)
+    if wrong.size:
+        first = wrong[0]
+        kind = "missed a pulse" if gaps[first] > period else "gave an extra pulse"
+        raise ValueError(f"the clock {kind} after {rises[first] * 1e6:.2f} us")
+    if rises[-1] < time[-1] - (1 + tolerance) * period:
+        raise ValueError(f"the clock stopped after {rises[-1] * 1e6:.2f} us")
+    return rises.size
+
+
+def unresolved_edges(time, starts, length, tolerance=1e-12):
+    """Edge start times that the time points do not resolve.
+
+    An edge is resolved when a time point falls on its start and on its end,
+    and the first step after the start covers at most half the edge. A step
+    across the whole edge lets the flip-flops of the logic settle in either
+    state.
+    """
+    time = np.asarray(time, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0) or not length > 0:
+        raise ValueError("time must increase over 2 or more points and the edge must have a length")
+    starts = starts[(starts >= time[0]) & (starts + length <= time[-1])]
+    missed = []
+    for start in starts:
+        index = np.searchsorted(time, start - tolerance)
+        on_start = abs(time[index] - start) <= tolerance
+        short_step = on_start and time[index + 1] - start <= length / 2
+        end = np.searchsorted(time, start + length - tolerance)
+        on_end = end < time.size and abs(time[end] - start - length) <= tolerance
+        if not (short_step and on_end):
+            missed.append(float(start))
+    return missed
+
+
 def settling_time(times_of_periods, averages, final, tolerance):
     """End time of the first period average of the final run inside the band."""
     times_of_periods = np.asarray(times_of_periods, dtype=float)

@@ -12,12 +12,45 @@ from . import measure
 GAIN = 100.0  # Cin / Cfb
 CHOP_PERIOD = 10e-6
 CLOCK_START = 2.5e-6  # first rising edge in the bench fixture
+CLOCK_EDGE = 2e-9
+TIME_GRID = 2.0**-40  # the fixture's edge times are whole multiples of it
 SIGNAL_FREQUENCY = 1e3
 
 
+def snap(value):
+    return math.floor(value / TIME_GRID + 0.5) * TIME_GRID
+
+
+def clock_edge_starts(stop):
+    """Start times of the fixture's CLK edges up to stop, rising and falling."""
+    duty = float(os.environ.get("SIGNOFF_DUTY") or 0.5)
+    period = snap(CHOP_PERIOD)
+    rises = snap(CLOCK_START) + period * numpy.arange(int(stop / period) + 1)
+    return numpy.sort(numpy.concatenate((rises, rises + snap(duty * CHOP_PERIOD))))
+
+
+def _table(folder, name):
+    return measure.read_table(Path(folder) / name, ["vod", "rst", "ck"])
+
+
+def check_edges(time):
+    """Raises where the solver crossed a CLK edge without time points on it."""
+    missed = measure.unresolved_edges(time, clock_edge_starts(time[-1]), snap(CLOCK_EDGE))
+    if missed:
+        raise ValueError(f"the solver stepped across {len(missed)} CLK edges, the first at {missed[0] * 1e6:.3f} us")
+
+
+def check_logic(table):
+    """Every CLK edge resolved, rst released once and ck running from then on; the time of the release."""
+    check_edges(table["time"])
+    release = measure.check_one_release(table["time"], table["rst"])
+    measure.check_clock_runs(table["time"], table["ck"], release, CHOP_PERIOD, table["rst"][0] / 2)
+    return release
+
+
 def _wave(folder, name="wave.txt"):
-    table = measure.read_table(Path(folder) / name, ["vod", "rst"])
-    measure.check_one_release(table["time"], table["rst"])
+    table = _table(folder, name)
+    check_logic(table)
     return table["time"], table["vod"]
 
 
@@ -65,7 +98,34 @@ def startup(folder):
     return {"settle_us": settle, "ripple100_mv": ripple}
 
 
-BENCHES = {"amp": amp, "fullscale": fullscale, "offset": offset, "startup": startup}
+# EN low for 200 ns while running, as in the enable_pulse deck; a run may
+# move the pulse (toff, loff in seconds).
+EN_PULSE = (101e-6, 200e-9)
+
+
+def enable_pulse(folder):
+    """Restart after a short EN pulse: one reset for the pulse, then a clean run."""
+    table = _table(folder, "wave.txt")
+    time, reset = table["time"], table["rst"]
+    check_edges(time)
+    start = float(os.environ.get("SIGNOFF_TOFF") or EN_PULSE[0])
+    length = float(os.environ.get("SIGNOFF_LOFF") or EN_PULSE[1])
+    rises, falls = measure.crossings(time, reset, reset[0] / 2)
+    # The rise is allowed a sample's width ahead of the pulse.
+    if not (reset[0] > reset.max() / 2 and len(falls) == 2 and len(rises) == 1
+            and falls[0] < start - 100e-9 < rises[0] < start + length < falls[1]):
+        listed = ", ".join(f"{kind} at {edge * 1e6:.2f} us" for kind, edges in (("rose", rises), ("fell", falls))
+                           for edge in edges)
+        raise ValueError(f"rst {listed or 'never moved'}, expected one reset for the EN pulse at {start * 1e6:.2f} us")
+    measure.check_clock_runs(time, table["ck"], falls[1], CHOP_PERIOD, reset[0] / 2)
+    count = int((time[-1] - CLOCK_START) // CHOP_PERIOD)
+    final = measure.period_averages(time, table["vod"], CHOP_PERIOD, CLOCK_START, count)[-5:].mean()
+    return {"restart_settle_us": settling(time, table["vod"], start + length) * 1e6,
+            "out_mv": final * 1e3}
+
+
+BENCHES = {"amp": amp, "fullscale": fullscale, "offset": offset, "startup": startup,
+           "enable_pulse": enable_pulse}
 
 
 def main(argv):

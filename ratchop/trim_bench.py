@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import measure, model_bench, runs, trim
+from . import measure, model_bench, post, runs, trim
 from .post import CHOP_PERIOD, CLOCK_START
 
 ENABLE = 1e-6  # ten in the harness
@@ -52,8 +52,8 @@ def main(argv):
                            f"{confirm['source_dvt_uv']} uV at the corner")
     if abs(confirm["supply"] - vdd) > 1e-3:
         raise RuntimeError(f"supply {confirm['supply']} V in the confirmation run, corner is {vdd} V")
-    table = measure.read_table(folder / "confirm.txt", ["vod", "rst"])
-    measure.check_one_release(table["time"], table["rst"])
+    table = measure.read_table(folder / "confirm.txt", ["vod", "rst", "ck"])
+    post.check_logic(table)
     ripple = measure.ripple_pp(table["time"], table["vod"], *window())
 
     print(f"code = {code}")

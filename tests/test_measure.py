@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ratchop.measure import (chopped_noise, fourier_amplitude, period_averages, printed_values, read_table, ripple_pp,
-                             settling_time, worst)
+from ratchop.measure import (check_clock_runs, chopped_noise, crossings, fourier_amplitude, period_averages,
+                             printed_values, read_table, ripple_pp, settling_time, unresolved_edges, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -140,6 +140,85 @@ def test_settling_never_or_empty():
         settling_time([], [], 1.0, 1e-3)
     with pytest.raises(ValueError):
         settling_time(TIMES[:2], [1.0, float("nan")], 1.0, 1e-3)
+
+
+# CLOCK AND RESET EDGES
+
+def test_crossings_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.8, 1.8, 0.0, 0.9])
+    rises, falls = crossings(time, value, 0.9)
+    assert rises == pytest.approx([0.5])
+    assert falls == pytest.approx([2.5])
+
+
+def gated_clock(stop, start, period=10e-6, skip=None, extra=None, points_per_period=400):
+    """A 50% clock from start, with the pulse at skip left out or an extra one at extra."""
+    time = np.linspace(0, stop, int(stop / period * points_per_period) + 1)
+    phase = (time - start) % period
+    clock = np.where((time >= start) & (phase < period / 2), 1.8, 0.0)
+    if skip is not None:
+        clock[(time >= skip) & (time < skip + period / 2)] = 0.0
+    if extra is not None:
+        clock[(time >= extra) & (time < extra + period / 10)] = 1.8
+    return time, clock
+
+
+def test_clock_runs_counts_pulses():
+    time, clock = gated_clock(300e-6, 12.5e-6)
+    assert check_clock_runs(time, clock, 12.5e-6, 10e-6, 0.9) == 29
+
+
+@pytest.mark.parametrize("skip, extra, message", [
+    (112.5e-6, None, r"missed a pulse after 102\.5\d us"),
+    (None, 118.5e-6, r"extra pulse after 112\.5\d us"),
+    (292.5e-6, None, r"stopped after 282\.5\d us"),
+])
+def test_clock_runs_fails(skip, extra, message):
+    time, clock = gated_clock(300e-6, 12.5e-6, skip=skip, extra=extra)
+    with pytest.raises(ValueError, match=message):
+        check_clock_runs(time, clock, 12.5e-6, 10e-6, 0.9)
+
+
+@pytest.mark.parametrize("start", [17.5e-6, 4e-6])
+def test_clock_runs_off_the_release(start):
+    time, clock = gated_clock(300e-6, 12.5e-6)
+    with pytest.raises(ValueError, match="does not start"):
+        check_clock_runs(time, clock, start, 10e-6, 0.9)
+
+
+def test_clock_never_runs():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(ValueError, match="does not start"):
+        check_clock_runs(time, np.zeros_like(time), 12.5e-6, 10e-6, 0.9)
+
+
+# EDGES RESOLVED BY THE TIME POINTS
+
+EDGE_STARTS = [2.5e-6, 7.5e-6, 12.5e-6]
+
+
+def test_edges_resolved():
+    starts = np.array(EDGE_STARTS)
+    time = np.sort(np.concatenate((np.linspace(0, 20e-6, 101), starts, starts + 0.2e-9, starts + 2e-9)))
+    assert unresolved_edges(time, EDGE_STARTS, 2e-9) == []
+
+
+@pytest.mark.parametrize("extra, missed", [
+    ([2.5e-6, 2.502e-6, 7.5e-6, 7.5002e-6, 7.502e-6, 12.5e-6, 12.502e-6], [2.5e-6, 12.5e-6]),  # first step the whole edge
+    ([2.5e-6, 2.5002e-6, 7.5e-6, 7.5002e-6, 12.5e-6, 12.5002e-6, 12.502e-6], [2.5e-6, 7.5e-6]),  # no point at the end
+    ([2.5002e-6, 2.502e-6, 7.5e-6, 7.5002e-6, 7.502e-6, 12.5e-6, 12.5002e-6, 12.502e-6], [2.5e-6]),  # none at the start
+])
+def test_edges_unresolved(extra, missed):
+    time = np.sort(np.concatenate((np.linspace(0, 20e-6, 101)[1:], extra)))
+    assert unresolved_edges(time, EDGE_STARTS, 2e-9) == pytest.approx(missed)
+
+
+def test_edges_bad_time():
+    with pytest.raises(ValueError):
+        unresolved_edges([0.0, 1e-6, 1e-6], EDGE_STARTS, 2e-9)
+    with pytest.raises(ValueError):
+        unresolved_edges([0.0, 1e-6], EDGE_STARTS, 0.0)
 
 
 # CHOPPED_NOISE

@@ -6,15 +6,38 @@ import pytest
 from ratchop import post
 
 
-def write_wave(path, time, vod, release=15e-6, relapse=None):
-    """vod with the reset line of the whole-circuit decks, released once unless relapse is given."""
-    reset = np.where(time < release, 1.8, 0.0)
-    if relapse is not None:
-        reset = np.where((time > relapse) & (time < relapse + 10e-6), 1.8, reset)
+def with_edges(time, stepped_over=()):
+    """The time points with those that the solver puts on every CLK edge, less the edges in stepped_over."""
+    starts = post.clock_edge_starts(time[-1])
+    starts = starts[~np.isin(np.round(starts * 1e9), np.round(np.asarray(stepped_over) * 1e9))]
+    edge = post.snap(post.CLOCK_EDGE)
+    points = np.concatenate((time, starts, starts + edge / 10, starts + edge))
+    return np.unique(points[points <= time[-1]])
+
+
+def write_wave(path, time, vod, release=15e-6, relapse=None, reset=None, skip=None, stepped_over=()):
+    """vod with the reset and gated clock lines of the whole-circuit decks.
+
+    rst is released once unless relapse or a whole reset line is given, and ck
+    runs from the release, less the pulse at skip. The time points resolve
+    every CLK edge but those in stepped_over.
+    """
+    full = with_edges(time, stepped_over)
+    vod = np.interp(full, time, vod)
+    if reset is not None:
+        reset = np.interp(full, time, reset)
+    time = full
+    if reset is None:
+        reset = np.where(time < release, 1.8, 0.0)
+        if relapse is not None:
+            reset = np.where((time > relapse) & (time < relapse + 10e-6), 1.8, reset)
+    clock = np.where((time >= release) & ((time - release) % post.CHOP_PERIOD < post.CHOP_PERIOD / 2), 1.8, 0.0)
+    if skip is not None:
+        clock[(time >= skip) & (time < skip + post.CHOP_PERIOD / 2)] = 0.0
     with open(path, "w") as file:
-        file.write("time vod rst\n")
-        for t, v, r in zip(time, vod, reset):
-            file.write(f"{t:.12e} {v:.12e} {r:.6e}\n")
+        file.write("time vod rst ck\n")
+        for t, v, r, c in zip(time, vod, reset, clock):
+            file.write(f"{t:.12e} {v:.12e} {r:.6e} {c:.6e}\n")
 
 
 def chopped_output(time, level, ripple, enable, tau):
@@ -59,6 +82,29 @@ def test_reset_never_released_fails(tmp_path):
     time = np.linspace(0, 1.2e-3, 24001)
     write_wave(tmp_path / "wave.txt", time, 0.2 * np.sin(2 * math.pi * 1e3 * time), release=2e-3)
     with pytest.raises(ValueError, match="never released"):
+        post.amp(tmp_path)
+
+
+@pytest.mark.parametrize("bench", ["amp", "fullscale", "offset"])
+def test_missed_clock_pulse_fails(tmp_path, bench):
+    time = np.linspace(0, 1.2e-3, 24001)
+    write_wave(tmp_path / "wave.txt", time, 0.2 * np.sin(2 * math.pi * 1e3 * time), skip=215e-6)
+    with pytest.raises(ValueError, match="missed a pulse"):
+        post.BENCHES[bench](tmp_path)
+
+
+@pytest.mark.parametrize("bench", ["amp", "offset"])
+def test_clock_edge_stepped_over_fails(tmp_path, bench):
+    time = np.linspace(0, 1.2e-3, 24001)
+    write_wave(tmp_path / "wave.txt", time, 0.2 * np.sin(2 * math.pi * 1e3 * time), stepped_over=[post.snap(272.5e-6)])
+    with pytest.raises(ValueError, match="stepped across 1 CLK edges, the first at 272.500 us"):
+        post.BENCHES[bench](tmp_path)
+
+
+def test_wave_without_clock_fails(tmp_path):
+    time = np.linspace(0, 1.2e-3, 2401)
+    (tmp_path / "wave.txt").write_text("time vod rst\n" + "".join(f"{t:.9e} 0.1 0\n" for t in time))
+    with pytest.raises(ValueError, match="no column ck"):
         post.amp(tmp_path)
 
 
@@ -120,3 +166,60 @@ def test_startup_second_reset_fails(tmp_path):
                    relapse=relapse)
     with pytest.raises(ValueError, match="rose again"):
         post.startup(tmp_path)
+
+
+# ENABLE PULSE
+
+def restart_wave(path, tau=6e-6, level=0.4, reset=None, skip=None):
+    """Start from 1 us, EN low from 101 to 101.2 us, released again at 112.5 us."""
+    time = np.linspace(0, 320e-6, 64001)
+    start, length = post.EN_PULSE
+    first = chopped_output(time, level, 0.008, 1e-6, tau)
+    second = chopped_output(time, level, 0.008, start + length, tau)
+    vod = np.where(time < start, first, np.where(time < start + length, 0.0, second))
+    if reset is None:
+        reset = np.where((time < 12.5e-6) | ((time >= start) & (time < 112.5e-6)), 1.8, 0.0)
+    release = 112.5e-6
+    write_wave(path, time, vod, release=release, reset=reset, skip=skip)
+    return time
+
+
+def test_enable_pulse_restart(tmp_path):
+    tau = 6e-6
+    restart_wave(tmp_path / "wave.txt", tau=tau)
+    figures = post.enable_pulse(tmp_path)
+    exact = tau * math.log(1000)
+    assert exact < figures["restart_settle_us"] * 1e-6 < exact + 2 * post.CHOP_PERIOD
+    assert figures["out_mv"] == pytest.approx(400, rel=1e-3)
+
+
+def test_enable_pulse_second_upset_fails(tmp_path):
+    time = np.linspace(0, 320e-6, 64001)
+    reset = np.where((time < 12.5e-6) | ((time >= 101e-6) & (time < 112.5e-6))
+                     | ((time >= 212.5e-6) & (time < 222.5e-6)), 1.8, 0.0)
+    restart_wave(tmp_path / "wave.txt", reset=reset)
+    with pytest.raises(ValueError, match="expected one reset"):
+        post.enable_pulse(tmp_path)
+
+
+def test_enable_pulse_without_reset_fails(tmp_path):
+    time = np.linspace(0, 320e-6, 64001)
+    restart_wave(tmp_path / "wave.txt", reset=np.where(time < 12.5e-6, 1.8, 0.0))
+    with pytest.raises(ValueError, match="expected one reset"):
+        post.enable_pulse(tmp_path)
+
+
+def test_enable_pulse_missed_clock_fails(tmp_path):
+    restart_wave(tmp_path / "wave.txt", skip=212.5e-6)
+    with pytest.raises(ValueError, match="missed a pulse after 202"):
+        post.enable_pulse(tmp_path)
+
+
+def test_enable_pulse_edge_stepped_over_fails(tmp_path):
+    time = np.linspace(0, 320e-6, 64001)
+    start, length = post.EN_PULSE
+    reset = np.where((time < 12.5e-6) | ((time >= start) & (time < 112.5e-6)), 1.8, 0.0)
+    vod = chopped_output(time, 0.4, 0.008, start + length, 6e-6)
+    write_wave(tmp_path / "wave.txt", time, vod, release=112.5e-6, reset=reset, stepped_over=[post.snap(212.5e-6)])
+    with pytest.raises(ValueError, match="stepped across"):
+        post.enable_pulse(tmp_path)

@@ -1,0 +1,15 @@
+* ratchop restart after a 200 ns low pulse on EN, 4 mV DC input
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include harness.sp
+.param vdc=4m toff=101u loff=200n
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 50n 320u 0 $&tmax
+let vod = v(outp)-v(outn)
+let rst = v(xdut.rst)
+let ck = v(xdut.ck)
+wrdata wave.txt vod rst ck
+.endc
+.end

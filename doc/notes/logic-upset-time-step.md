@@ -46,3 +46,13 @@ Variants of the whole 203 us confirmation deck at that sample (scratch, one run 
 | reltol=1e-4 | clean, 11.66 mV | 84 s |
 
 Fix: every configuration adds vntol=1e-7 and abstol=1e-13, which cost no time here. The record of the trim at that crossing then ran clean in all ten samples (sample 8: code -6, 11.67 mV), and the sign-off run in the README passed with the same options. This does not prove that the solver can never pick the other state, so the posts still fail on a second reset.
+
+## The cause: clock edges that the solver crossed in one step
+
+The step bound and the Newton tolerances did not remove the upset. With the step bounded at 200 ns, the `amp` deck at ff_n40C_1v62 (schematic, core extracted, `signoff sim records/ratchop_records.toml upset_amp --corner ff_n40C_1v62 --at tmax=200n`) still failed on a second reset at 1092.5 us. Its time points show the cause: the solver reached the start of that CLK edge with a step of 163 ns, then took one step of 2.5 ns, past the end of the 2 ns edge, with no time point on the edge itself. At every other one of the 240 edges of the run it stopped at the start of the edge, took a first step of 0.2 ns and stopped again at its end.
+
+ngspice places the time points of an edge by breakpoints. The first step after a breakpoint is limited to a tenth of the distance to the next one, 0.2 ns for a 2 ns edge. The pulse source asks for its next breakpoint from the time point that it has just accepted, in floating point, and with decimal edge times the rounding goes wrong at some edges: either the start of the edge is not taken as a breakpoint, or the end of the edge is not asked for. The first step after the start is then left to the truncation error estimate. After a long quiet step that estimate accepts any change within a step of about 1.6% of the previous one (its divided differences are diluted by the long step), here 2 to 2.5 ns, and this does not depend on the capacitance of the node. The flip-flops' latches open and close inside that step, and over a step so much longer than their own time constants both of their states satisfy the integration formula, so Newton's method can settle in the wrong one. The 50 ns bound only made this first step too short (under 0.8 ns) to cross a whole edge.
+
+A deck of the logic alone with the same clock (scratch, ff_n40C_1v62, 200 ns bound, 1.2 ms) reset itself at 272.5, 312.5 and 1092.5 us, the three edges with no time points on them. The same happened with the routed netlist built from the kit cells as Magic extracts them from the kit's layouts (their junctions and inner wiring capacitance) and with the flow's extraction of the routing. With the end of every edge carried by the start alone (a clock without end breakpoints), the Yosys netlist reset itself 15 times in 30 edges and the extracted cells with the routed wiring 9 times. The inner capacitance of the cells therefore does not remove the cause.
+
+Fix: the fixture rounds every edge time of the clock and of EN to a whole number of 2^-40 s (0.91 ps), so that the breakpoint arithmetic is exact. The period then differs from 10 us by 26 parts per billion. The deck of the logic alone resolved every one of its 240 edges (a time point on the start and the end, a first step of 0.2 ns) at step bounds of 50 ns, 200 ns, 400 ns and 1 us, and did not reset itself, while the decimal clock failed at 200 ns and at 1 us on the same three edges. The posts of the whole-circuit benches now fail when any CLK edge of the run is not resolved in this way, besides a second reset and a missed ck pulse.
