@@ -4,8 +4,9 @@
 .param vdd=1.8 per=10u tclk=2.5u ten=1u vin=0 fin=1k vdc=0 code0=0 code1=0 code2=0 code3=0 code4=0 duty=0.5 rarm=500
 
 * STEP BOUND
-* The transients bound their step to tmax, which a run can set.
-.param tmax=50n
+* The transients bound their step to tmax, 1/50 of the chopping period, which a
+* run can set.
+.param tmax=200n
 .csparam tmax={tmax}
 
 * SUPPLY

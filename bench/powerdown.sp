@@ -4,7 +4,7 @@
 .param ten=1
 
 .control
-tran 50n 60u 0 50n
+tran 50n 60u 0 $&tmax
 meas tran iavg avg i(vdd) from=20u to=60u
 let ipd_ua = -iavg*1e6
 print ipd_ua

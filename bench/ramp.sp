@@ -19,7 +19,10 @@ rbrn brn inn 500
 * EN is tied to the supply. The clock starts once the supply is up, as a
 * microcontroller's clock would.
 ren vdd en 100
-vclk clks 0 pulse(0 {vdd} {tclk} 2n 2n {per/2-2n} {per})
+* Edge times on a 2^-40 s grid, as in the shared fixture
+.param tedge=2n tgrid=9.094947017729282e-13
+.func snap(t) {floor(t/tgrid+0.5)*tgrid}
+vclk clks 0 pulse(0 {vdd} {snap(tclk)} {snap(tedge)} {snap(tedge)} {snap(per/2)-snap(tedge)} {snap(per)})
 rclk clks clk 100
 
 * TRIM PINS AT CODE 0
@@ -35,7 +38,7 @@ xdut vdd 0 inp inn outp outn clk en t0 t0 t0 t0 t0 ratchop
 set wr_singlescale
 set wr_vecnames
 save outp outn xdut.rst xdut.rdy xdut.vgp xdut.vgn vdd
-tran 50n 450u 0 50n uic
+tran 50n 450u 0 200n uic
 let vod = v(outp)-v(outn)
 wrdata wave.txt vod
 meas tran rst_at_ramp_end find v(xdut.rst) at=100u

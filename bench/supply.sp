@@ -3,7 +3,7 @@
 .include harness.sp
 
 .control
-tran 50n 150u 0 50n
+tran 50n 150u 0 $&tmax
 meas tran iavg avg i(vdd) from=100u to=150u
 let idd_ua = -iavg*1e6
 print idd_ua

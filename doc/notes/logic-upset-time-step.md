@@ -56,3 +56,24 @@ ngspice places the time points of an edge by breakpoints. The first step after a
 A deck of the logic alone with the same clock (scratch, ff_n40C_1v62, 200 ns bound, 1.2 ms) reset itself at 272.5, 312.5 and 1092.5 us, the three edges with no time points on them. The same happened with the routed netlist built from the kit cells as Magic extracts them from the kit's layouts (their junctions and inner wiring capacitance) and with the flow's extraction of the routing. With the end of every edge carried by the start alone (a clock without end breakpoints), the Yosys netlist reset itself 15 times in 30 edges and the extracted cells with the routed wiring 9 times. The inner capacitance of the cells therefore does not remove the cause.
 
 Fix: the fixture rounds every edge time of the clock and of EN to a whole number of 2^-40 s (0.91 ps), so that the breakpoint arithmetic is exact. The period then differs from 10 us by 26 parts per billion. The deck of the logic alone resolved every one of its 240 edges (a time point on the start and the end, a first step of 0.2 ns) at step bounds of 50 ns, 200 ns, 400 ns and 1 us, and did not reset itself, while the decimal clock failed at 200 ns and at 1 us on the same three edges. The posts of the whole-circuit benches now fail when any CLK edge of the run is not resolved in this way, besides a second reset and a missed ck pulse.
+
+With the fix, the two cases of the design review ran clean with the step bounded at 200 ns and the project's options (records `upset_amp` and `enable_pulse`, routed logic, core extracted, other blocks schematic): at ff_n40C_1v62 the 2 mV input gave 39.924 dB with one release at 12.5 us, and at ss_n40C_1v62 the amplifier restarted after the 200 ns EN pulse with one release at 112.5 us, ck running through every period to the end, and its output within 0.1% of final 71.3 us after EN returned (394.48 mV). Before the fix the first case read 39.64 dB in the design review. The second case did not fail before the fix in our runs, with the EN pulse at 101, 103.5, 111, 131 and 151 us.
+
+## A form that is still open
+
+The truncation error estimate also passes over the flip-flops inside a resolved edge. Each capacitance in a cell holds far less than ngspice's charge floor (chgtol, 1e-14 C, about 6 fF at 1.8 V), so the estimate never asks for steps short enough to follow a latch, and the steps through the edge stay near 0.05 to 0.4 ns, several time constants of the latches. At the first rising CLK edge after a reset released while CLK is low, the `ctrl` bench (logic alone, 10 ns bound) then released rst one period early, at 2.5 us in place of 12.5 us: with the routed logic at tt_27C_1v80 and ff_85C_1v98, and with the Yosys netlist at ff_85C_1v98. The same decks with a 10 ps bound (scratch, the first 2.6 us) kept both flip-flops at 0 through that edge, so the circuit is right and the solver is not. The cells extracted from the kit's layouts moved the early release to another edge in one run of the logic alone at ff_85C_1v98 and left it out in another. The whole-circuit runs of this note released on the right edge, since there rdy rises while CLK is high. No change to the netlist or its drive that we tried removes this form, and a smaller step or charge floor would be a simulator setting, so it is listed and not fixed.
+
+## The step bound after the fix
+
+With every CLK edge resolved by breakpoints, the step bound only sets how far the solver may step where nothing happens, so the whole-circuit decks are back at 200 ns (1/50 of the chopping period), set once in the bench fixture (tmax). The figures at tt_27C_1v80 (scratch configuration with the benches of sign-off, routed logic, core extracted, other blocks schematic, no mismatch) did not move by more than their last digit:
+
+| Bench | 50 ns bound | 200 ns bound | CPU time, 50 ns against 200 ns |
+|---|---|---|---|
+| amp | 198.69 mV, 39.943 dB | 198.69 mV, 39.943 dB | 787 s, 764 s |
+| fullscale | 397.39 mV | 397.39 mV | 810 s, 771 s |
+| startup, four cases | 57.5 to 61.5 us, ripple 5.803 to 5.895 mV | 57.5 to 61.5 us, ripple 5.804 to 5.896 mV | 618 s, 564 s |
+| offset | 0.151 uV, ripple 18.0 uV | 0.151 uV, ripple 18.3 uV | 172 s, 152 s |
+| trim confirmation, code 0 | ripple 16.4 uV | ripple 16.7 uV | 210 s, 187 s |
+| supply | 91.84 uA | 91.84 uA | 95 s, 74 s |
+
+The powerdown current at ff_85C_1v98 read 0.2032 uA with either bound. The wider bound saves only 3 to 5% of a 1.2 ms run (23 to 39 s of 13 minutes), because the steps are mostly set by the truncation error estimate and the breakpoints.
