@@ -16,7 +16,7 @@ Three slips passed the timing of the flow unseen:
 
 Fix:
 
-- The self-checking bench fails whenever the gate's enable changes while CLK, EN and rdy are high. The planted fault `ratchop_ctrl_gate_polarity` (the latch transparent while CLK is high) gives 53 failed checks in the bench.
-- The SDC stops with an error unless exactly one enable pin is on gate_open. `flow/sta.tcl` checks it again, requires that every path to it ends in the data check, at setup and at hold, and fails when one of them is not launched by a falling CLK edge.
+- The self-checking bench fails whenever the gate's enable changes while CLK, EN and rdy are high. The planted fault `ratchop_ctrl_gate_polarity` (the latch transparent while CLK is high) gives 53 failed checks in the bench, and the flow bench on the same patch stops in its timing because 2 of 2 setup paths to the enable are not launched by a falling CLK edge.
+- The SDC stops with an error unless exactly one enable pin is on gate_open. With the latch's output renamed, the flow stopped at its first stage within 7 s. `flow/sta.tcl` checks it again, requires that every path to it ends in the data check, at setup and at hold, and fails when one of them is not launched by a falling CLK edge.
 - ck is bounded to 5 ns from the CLK port, as rst is, which bounds their skew. The path from the latch to ck is not timed as data (ck changes only with CLK). pd is bounded to 50 ns as an end of its own, since OpenSTA counts an end as constrained only by an exception that names it.
 - `flow/sta.tcl` fails on any unconstrained end.

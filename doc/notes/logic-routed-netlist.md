@@ -16,4 +16,12 @@ Figures with the routed logic (small clock tree), the core extracted and the oth
 | rst against ck on the release edge (`ctrl` bench, release_skew_ns) | the same | not measured | 0.063, 0.12 and 0.020 ns |
 | CPU time of the `amp` deck with a 200 ns step bound (`upset_amp` record) | ff_n40C_1v62 | 13.4 min | 15.8 min |
 
-rst falls at most 0.12 ns after ck rises, far inside the two delay stages that the clock generator's reset hold allows.
+rst falls at most 0.12 ns after ck rises, far inside the two delay stages that the clock generator's reset hold allows. The `clkgen` bench, whose ck and rst come from separate sources, now delays rst by rst_skew. With the skew of the routed logic at each corner the input chopper gates stayed within 0.32 mV of their on level in reset (row clk_reset) and dipped by at most 13.2 mV at the release (schematic):
+
+| Corner | rst_skew | reset droop | dip at release | release delay of q1, q2 |
+|---|---|---|---|---|
+| tt_27C_1v80 | 0.063 ns | 0.30 mV | 12.4 mV | 25.3 ns |
+| ss_n40C_1v62 | 0.12 ns | 0.29 mV | 11.6 mV | 35.3 ns |
+| ff_85C_1v98 | 0.020 ns | 0.32 mV | 13.2 mV | 20.6 ns |
+
+At the bound that the SDC sets on ck and rst (5 ns either way) the dip stayed at 13.2 mV at ff_85C_1v98 and 11.6 mV at ss_n40C_1v62 (`--at rst_skew=-5n` and `5n`).
