@@ -9,10 +9,10 @@ export SDC_FILE = $(FLOW_DIR)ratchop_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # SYNTHESIS
-# The flow places and routes the gate netlist of `make build`, the one that the
-# transistor runs simulate. Its own Yosys run was left out because Yosys and
-# its ABC process once hung on each other's pipe in a CI run (design notes).
-export SYNTH_NETLIST_FILES = $(abspath $(FLOW_DIR)../build/ctrl/ratchop_ctrl.v)
+# The flow places and routes a gate netlist that its runner (ratchop/flow_bench.py)
+# synthesises from the RTL under a time limit and passes as SYNTH_NETLIST_FILES.
+# The flow's own Yosys run was left out because Yosys and its ABC process once
+# hung on each other's pipe in a CI run (design notes).
 
 # CORNERS
 # Repair at the kit's slow and fast corners, the ones the figures are taken at.
@@ -20,6 +20,13 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
+
+# CLOCK TREE
+# Four clock sinks need no balanced tree of clkbuf_8 cells and dummy loads.
+# One size of small clock buffer and no dummy loads keep the routed block, and
+# its transistor netlist in every whole-circuit run, small.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_2
 
 # FLOORPLAN
 # About ten cells. The die is set by the power grid, whose met4 and met5 stripes
