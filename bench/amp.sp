@@ -10,6 +10,7 @@ tran 50n 1.2m 0 $&tmax
 let vod = v(outp)-v(outn)
 let rst = v(xdut.rst)
 let ck = v(xdut.ck)
-wrdata wave.txt vod rst ck
+let go = (v(en) + v(xdut.rdy) - abs(v(en) - v(xdut.rdy)))/2
+wrdata wave.txt vod rst ck go
 .endc
 .end

@@ -15,7 +15,8 @@ foreach input 4m -4m
     let vod = v(outp)-v(outn)
     let rst = v(xdut.rst)
     let ck = v(xdut.ck)
-    wrdata case{$&case}.txt vod rst ck
+    let go = (v(en) + v(xdut.rdy) - abs(v(en) - v(xdut.rdy)))/2
+    wrdata case{$&case}.txt vod rst ck go
     let case = case + 1
   end
 end

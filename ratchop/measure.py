@@ -210,6 +210,36 @@ def check_clock_runs(time, clock, start, period, level, tolerance=0.05):
     return rises.size
 
 
+def check_release_edge(time, go, release, rises, falls, edge, late=1e-6):
+    """Raises unless the reset was released on the rising CLK edge that follows
+    the first falling edge after go, EN and rdy together, came high.
+
+    rises and falls are the start times of the CLK edges. go rising within an
+    edge of a falling edge may be captured there or one period later, so both
+    releases are taken, each up to late after its edge. A release one period
+    early is a flip-flop that passed its input at the opening edge, which the
+    silicon cannot do.
+    """
+    rises = np.sort(np.asarray(rises, dtype=float))
+    falls = np.sort(np.asarray(falls, dtype=float))
+    if edge <= 0 or rises.size == 0 or falls.size == 0:
+        raise ValueError("no CLK edges or no edge length")
+    go = np.asarray(go, dtype=float)
+    level = go.max() / 2
+    up, _ = crossings(time, go, level)
+    up = up[up < release]
+    if up.size == 0 or not np.interp(release, time, go) > level:
+        raise ValueError(f"EN and rdy are not both high at the release at {release * 1e6:.3f} us")
+    captures = falls[falls + edge > up[-1]][:2]
+    if captures.size and captures[0] - up[-1] > edge:
+        captures = captures[:1]
+    expected = [rises[rises > capture][0] for capture in captures if np.any(rises > capture)]
+    if not any(start <= release <= start + late for start in expected):
+        listed = " or ".join(f"{start * 1e6:.3f}" for start in expected) or "none"
+        raise ValueError(f"rst released at {release * 1e6:.3f} us, expected at the CLK edge at {listed} us "
+                         f"after EN and rdy at {up[-1] * 1e6:.3f} us")
+
+
 def unresolved_edges(time, starts, length, tolerance=1e-12):
     """Edge start times that the time points do not resolve.
 

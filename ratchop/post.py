@@ -21,16 +21,26 @@ def snap(value):
     return math.floor(value / TIME_GRID + 0.5) * TIME_GRID
 
 
-def clock_edge_starts(stop):
-    """Start times of the fixture's CLK edges up to stop, rising and falling."""
+def clock_edges(stop):
+    """Start times of the fixture's rising and falling CLK edges up to stop."""
     duty = float(os.environ.get("SIGNOFF_DUTY") or 0.5)
     period = snap(CHOP_PERIOD)
     rises = snap(CLOCK_START) + period * numpy.arange(int(stop / period) + 1)
-    return numpy.sort(numpy.concatenate((rises, rises + snap(duty * CHOP_PERIOD))))
+    return rises, rises + snap(duty * CHOP_PERIOD)
+
+
+def clock_edge_starts(stop):
+    """Start times of the fixture's CLK edges up to stop, rising and falling."""
+    return numpy.sort(numpy.concatenate(clock_edges(stop)))
 
 
 def _table(folder, name):
-    return measure.read_table(Path(folder) / name, ["vod", "rst", "ck"])
+    return measure.read_table(Path(folder) / name, ["vod", "rst", "ck", "go"])
+
+
+def check_release(table, release):
+    """Raises unless the reset was released on the edge that the synchroniser allows."""
+    measure.check_release_edge(table["time"], table["go"], release, *clock_edges(table["time"][-1]), snap(CLOCK_EDGE))
 
 
 def check_edges(time):
@@ -41,9 +51,10 @@ def check_edges(time):
 
 
 def check_logic(table):
-    """Every CLK edge resolved, rst released once and ck running from then on; the time of the release."""
+    """Every CLK edge resolved, rst released once on the right edge and ck running from then on; the time of the release."""
     check_edges(table["time"])
     release = measure.check_one_release(table["time"], table["rst"])
+    check_release(table, release)
     measure.check_clock_runs(table["time"], table["ck"], release, CHOP_PERIOD, table["rst"][0] / 2)
     return release
 
@@ -118,6 +129,7 @@ def enable_pulse(folder):
         listed = ", ".join(f"{kind} at {edge * 1e6:.2f} us" for kind, edges in (("rose", rises), ("fell", falls))
                            for edge in edges)
         raise ValueError(f"rst {listed or 'never moved'}, expected one reset for the EN pulse at {start * 1e6:.2f} us")
+    check_release(table, falls[1])
     measure.check_clock_runs(time, table["ck"], falls[1], CHOP_PERIOD, reset[0] / 2)
     count = int((time[-1] - CLOCK_START) // CHOP_PERIOD)
     final = measure.period_averages(time, table["vod"], CHOP_PERIOD, CLOCK_START, count)[-5:].mean()

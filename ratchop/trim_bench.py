@@ -9,7 +9,6 @@ from .post import CHOP_PERIOD, CLOCK_START
 ENABLE = 1e-6  # ten in the harness
 SETTLE = 100e-6
 PERIODS = 10
-TRIM_TEMPERATURE = 27.0
 GAP_FLOOR = 3e-3  # V, the allowance of the row ripple_model: 3 mV plus a fifth of the model
 GAP_SHARE = 0.2
 
@@ -45,10 +44,11 @@ def main(argv):
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # MODEL AT THE TRIM CONDITION
-    # The code is chosen at tt_27C_1v80 for every corner, with the sample's own mismatch.
+    # The code is chosen at tt_27C_1v80 for every corner, with the sample's own
+    # mismatch. The ripple needs only the model's ripple part.
     condition = runs.trim_header(seed, runs.has_mismatch(header), runs.spice_options(header))
-    built = model_bench.build(folder / "model", condition, netlist, TRIM_TEMPERATURE, noise=False)
-    model, block = built["model"], built["values"]
+    built = model_bench.build_ripple(folder / "model", condition, netlist)
+    model, block = built["ripple"], built["values"]
     if argv[1:] == ["block"]:
         print(f"offset_current_na = {model.offset_current * 1e9:.6g}")
         print(f"step_na = {model.step * 1e9:.6g}")
@@ -62,7 +62,7 @@ def main(argv):
     # The same seed under the corner's own header. At the trim condition that
     # is the model above, so it is not built twice.
     if runs.statements(header) == runs.statements(condition):
-        corner = model.ripple_part
+        corner = model
     else:
         corner_built = model_bench.build_ripple(folder / "corner", header, netlist)
         check_same_draw(block, corner_built["values"], "in the block runs at the corner")
@@ -76,7 +76,7 @@ def main(argv):
     check_same_draw(block, confirm, "in the confirmation run")
     if abs(confirm["supply"] - vdd) > 1e-3:
         raise RuntimeError(f"supply {confirm['supply']} V in the confirmation run, corner is {vdd} V")
-    table = measure.read_table(folder / "confirm.txt", ["vod", "rst", "ck"])
+    table = measure.read_table(folder / "confirm.txt", ["vod", "rst", "ck", "go"])
     post.check_logic(table)
     ripple = measure.ripple_pp(table["time"], table["vod"], *window())
     corner_ripple = corner.ripple(code)

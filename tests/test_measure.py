@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ratchop.measure import (check_clock_runs, chopped_noise, crossings, fourier_amplitude, period_averages,
+from ratchop.measure import (check_clock_runs, check_release_edge, chopped_noise, crossings, fourier_amplitude, period_averages,
                              printed_values, read_table, ripple_pp, settling_time, unresolved_edges, worst)
 
 CASES = Path(__file__).parent / "cases"
@@ -276,3 +276,48 @@ def test_worst(values, direction, expected):
 def test_worst_bad_input(values, direction):
     with pytest.raises(ValueError):
         worst(values, direction)
+
+
+# RELEASE EDGE
+
+RISES = 2.5e-6 + 10e-6 * np.arange(10)
+FALLS = RISES + 5e-6
+
+
+def go_line(rise):
+    time = np.linspace(0, 100e-6, 100001)
+    return time, np.where(time >= rise, 1.8, 0.0)
+
+
+def test_release_edge_after_capture():
+    # EN and rdy at 6 us are captured at 7.5 us and release rst at 12.5 us
+    time, go = go_line(6e-6)
+    check_release_edge(time, go, 12.503e-6, RISES, FALLS, 2e-9)
+    # at 9 us, after the falling edge, the capture waits for 17.5 us
+    time, go = go_line(9e-6)
+    check_release_edge(time, go, 22.501e-6, RISES, FALLS, 2e-9)
+    with pytest.raises(ValueError, match="expected at the CLK edge at 22.500"):
+        check_release_edge(time, go, 12.501e-6, RISES, FALLS, 2e-9)
+
+
+def test_release_edge_one_period_late_fails():
+    time, go = go_line(6e-6)
+    with pytest.raises(ValueError, match="expected at the CLK edge at 12.500"):
+        check_release_edge(time, go, 22.503e-6, RISES, FALLS, 2e-9)
+
+
+def test_release_edge_go_at_a_falling_edge_takes_either():
+    time, go = go_line(7.5e-6 + 1e-9)
+    check_release_edge(time, go, 12.501e-6, RISES, FALLS, 2e-9)
+    check_release_edge(time, go, 22.501e-6, RISES, FALLS, 2e-9)
+    with pytest.raises(ValueError):
+        check_release_edge(time, go, 32.501e-6, RISES, FALLS, 2e-9)
+
+
+def test_release_edge_needs_go_and_edges():
+    time, go = go_line(30e-6)
+    with pytest.raises(ValueError, match="not both high"):
+        check_release_edge(time, go, 12.501e-6, RISES, FALLS, 2e-9)
+    time, go = go_line(6e-6)
+    with pytest.raises(ValueError, match="no CLK edges"):
+        check_release_edge(time, go, 12.501e-6, [], FALLS, 2e-9)

@@ -15,18 +15,23 @@ def with_edges(time, stepped_over=()):
     return np.unique(points[points <= time[-1]])
 
 
-def write_wave(path, time, vod, release=15e-6, relapse=None, reset=None, skip=None, stepped_over=()):
-    """vod with the reset and gated clock lines of the whole-circuit decks.
+def write_wave(path, time, vod, release=12.502e-6, relapse=None, reset=None, skip=None, stepped_over=(), go=None):
+    """vod with the reset, gated clock and EN-and-rdy lines of the whole-circuit decks.
 
     rst is released once unless relapse or a whole reset line is given, and ck
-    runs from the release, less the pulse at skip. The time points resolve
+    runs from the release, less the pulse at skip. EN and rdy come high 6.5 us
+    before the release unless a whole go line is given. The time points resolve
     every CLK edge but those in stepped_over.
     """
     full = with_edges(time, stepped_over)
     vod = np.interp(full, time, vod)
     if reset is not None:
         reset = np.interp(full, time, reset)
+    if go is not None:
+        go = np.interp(full, time, go)
     time = full
+    if go is None:
+        go = np.where(time >= release - 6.5e-6, 1.8, 0.0)
     if reset is None:
         reset = np.where(time < release, 1.8, 0.0)
         if relapse is not None:
@@ -35,9 +40,9 @@ def write_wave(path, time, vod, release=15e-6, relapse=None, reset=None, skip=No
     if skip is not None:
         clock[(time >= skip) & (time < skip + post.CHOP_PERIOD / 2)] = 0.0
     with open(path, "w") as file:
-        file.write("time vod rst ck\n")
-        for t, v, r, c in zip(time, vod, reset, clock):
-            file.write(f"{t:.12e} {v:.12e} {r:.6e} {c:.6e}\n")
+        file.write("time vod rst ck go\n")
+        for t, v, r, c, g in zip(time, vod, reset, clock, go):
+            file.write(f"{t:.12e} {v:.12e} {r:.6e} {c:.6e} {g:.6e}\n")
 
 
 def chopped_output(time, level, ripple, enable, tau):
@@ -86,9 +91,19 @@ def test_reset_never_released_fails(tmp_path):
 
 
 @pytest.mark.parametrize("bench", ["amp", "fullscale", "offset"])
+def test_release_one_period_early_fails(tmp_path, bench):
+    # EN and rdy come high at 9 us, after the falling edge at 7.5 us, so the
+    # release belongs to 22.5 us and not to 12.5 us
+    time = np.linspace(0, 1.2e-3, 24001)
+    write_wave(tmp_path / "wave.txt", time, 0.2 * np.sin(2 * math.pi * 1e3 * time), go=np.where(time >= 9e-6, 1.8, 0))
+    with pytest.raises(ValueError, match="expected at the CLK edge at 22.500"):
+        post.BENCHES[bench](tmp_path)
+
+
+@pytest.mark.parametrize("bench", ["amp", "fullscale", "offset"])
 def test_missed_clock_pulse_fails(tmp_path, bench):
     time = np.linspace(0, 1.2e-3, 24001)
-    write_wave(tmp_path / "wave.txt", time, 0.2 * np.sin(2 * math.pi * 1e3 * time), skip=215e-6)
+    write_wave(tmp_path / "wave.txt", time, 0.2 * np.sin(2 * math.pi * 1e3 * time), skip=212.502e-6)
     with pytest.raises(ValueError, match="missed a pulse"):
         post.BENCHES[bench](tmp_path)
 
@@ -181,9 +196,10 @@ def restart_wave(path, tau=6e-6, level=0.4, reset=None, skip=None):
     second = chopped_output(time, level, 0.008, start + length, tau)
     vod = np.where(time < start, first, np.where(time < start + length, 0.0, second))
     if reset is None:
-        reset = np.where((time < 12.5e-6) | ((time >= start) & (time < 112.5e-6)), 1.8, 0.0)
-    release = 112.5e-6
-    write_wave(path, time, vod, release=release, reset=reset, skip=skip)
+        reset = np.where((time < 12.502e-6) | ((time >= start) & (time < 112.502e-6)), 1.8, 0.0)
+    release = 112.502e-6
+    go = np.where((time < 3e-6) | ((time >= start) & (time < start + length)), 0.0, 1.8)
+    write_wave(path, time, vod, release=release, reset=reset, skip=skip, go=go)
     return time
 
 
