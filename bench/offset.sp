@@ -5,7 +5,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 260u 0 $&tmax
+tran 50n 205u 0 $&tmax
 let vod = v(outp)-v(outn)
 let rst = v(xdut.rst)
 let ck = v(xdut.ck)

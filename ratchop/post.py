@@ -79,7 +79,9 @@ def fullscale(folder):
     return {"out_mv": amplitude(folder) * 1e3}
 
 
-def offset(folder, start=150e-6, periods=10):
+# Ten chopping periods from the first edge after 100 us, when the start-up (at
+# most 72 us at the corners) is over, as in the trim's ripple window.
+def offset(folder, start=100e-6, periods=10):
     time, vod = _wave(folder)
     start = CLOCK_START + round((start - CLOCK_START) / CHOP_PERIOD) * CHOP_PERIOD
     stop = start + periods * CHOP_PERIOD
