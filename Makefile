@@ -29,10 +29,11 @@ build: $(CTRL_SP) build/gen/caps.sp layout
 
 # Logic: synthesised and placed and routed by the stock flow as `make flow` runs
 # it, each tool under a time limit, then the routed netlist and its extracted
-# wiring become a SPICE subcircuit of the kit's cells, simulated as transistors.
+# wiring become a SPICE subcircuit of the kit's cells as Magic extracts them
+# from the kit's layouts, simulated as transistors.
 $(CTRL_SP): $(CTRL_SOURCES) scripts/ctrl_spice.py
 	$(PYTHON) -m ratchop.flow_bench $(CTRL_FLOW)
-	$(PYTHON) scripts/ctrl_spice.py $(CTRL_ROUTED)/6_final.v $(CTRL_ROUTED)/6_final.spef $@
+	$(PYTHON) scripts/ctrl_spice.py $(CTRL_ROUTED)/6_final.v $(CTRL_ROUTED)/6_final.spef $@ build/ctrl/cells
 
 # The MIM arrays are typed out by a script. Its output is committed as
 # netlist/caps.sp, and sign-off compares that copy with this one.

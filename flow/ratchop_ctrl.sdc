@@ -50,3 +50,25 @@ foreach clock_pin [get_pins -of_objects $gate -filter "direction == input"] {
 }
 set_multicycle_path -setup 1 -to $enable
 set_multicycle_path -hold -1 -to $enable
+
+# SYNCHRONISER HOLD MARGIN
+# captured is launched by a falling CLK edge and read by the release
+# flip-flop, whose master opens on that edge, and by the clock-gate latch,
+# which closes on the rising edge. Each cell orders its own two latches within
+# tens of picoseconds, and a transient that stepped over them let captured
+# through on the edge that launched it or that closes the reader: rst fell
+# half or a whole period early, or ck started a period before it. Every path
+# from captured gets at least 2 ns, the length of the CLK edge at whose end
+# the solver always stops, so each reader has closed before captured reaches
+# it.
+# The hold fix may leave a single delay cell as the net's reader, so the
+# check is that the net is there and read, since a missing net would drop
+# the constraint with a warning.
+set sync_nets [get_nets captured]
+if {[llength $sync_nets] != 1} {
+  error "synchroniser: [llength $sync_nets] nets named captured, expected 1"
+}
+if {[llength [get_pins -of_objects $sync_nets -filter "direction == input"]] < 1} {
+  error "synchroniser: net captured has no reader"
+}
+set_min_delay 2 -through $sync_nets

@@ -3,6 +3,7 @@
 
 import os
 import re
+import subprocess
 import sys
 
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
@@ -22,6 +23,18 @@ PHYSICAL_ONLY = re.compile(r"sky130_fd_sc_hd__(tapvpwrvgnd|fill|decap)_\d+$")
 DIFFUSION_UM = 0.29
 
 SPEF_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
+
+
+# CELLS
+# The kit's cell netlists carry no capacitance of the cells' own wiring, so the
+# storage nodes of the flip-flops and the latch hold a fraction of a
+# femtofarad. Over a time step hundreds of times their own time constant both
+# states of a latch then satisfy the integration formula, and ngspice flipped
+# the release flip-flop's master latch at a CLK edge with its data, clock and
+# clear steady (note on the logic and the time step). Each cell used is
+# therefore extracted by Magic from the kit's own layout with every
+# capacitance, as a routed block's extraction would give it.
+MAGIC_SECONDS = 300
 
 
 def kit_spice():
@@ -64,6 +77,81 @@ def read_cell_text(path, names):
             if fields and fields[0].lower() == ".ends":
                 keep = False
     return text
+
+
+def kit_file(*parts):
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return os.path.join(root, "sky130A", *parts)
+
+
+def extract_cells(names, folder):
+    """Netlists of the named kit cells as Magic extracts them from the kit's layouts.
+
+    Returns the text of each cell's subcircuit. Magic runs under a time limit,
+    in the folder given and with that folder as its home, and any cell that it
+    leaves unwritten or without a subcircuit fails the build.
+    """
+    os.makedirs(folder, exist_ok=True)
+    folder = os.path.abspath(folder)
+    script = []
+    for name in sorted(names):
+        layout = kit_file("libs.ref", "sky130_fd_sc_hd", "mag", f"{name}.mag")
+        if not os.path.isfile(layout):
+            raise ValueError(f"no layout of {name}: {layout}")
+        target = os.path.join(folder, f"{name}.spice")
+        if os.path.exists(target):
+            os.remove(target)
+        script += [
+            f"load {layout}",
+            "select top cell",
+            f"extract path {folder}",
+            "extract all",
+            "ext2spice lvs",
+            "ext2spice cthresh 0",
+            "ext2spice scale off",
+            f"ext2spice -p {folder} -o {target}",
+        ]
+    script.append("quit -noprompt")
+    with open(os.path.join(folder, "extract.tcl"), "w") as handle:
+        handle.write("\n".join(script) + "\n")
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", kit_file("libs.tech", "magic", "sky130A.magicrc"),
+               "extract.tcl"]
+    environment = dict(os.environ, HOME=folder)
+    try:
+        with open(os.path.join(folder, "magic.log"), "w") as log:
+            subprocess.run(command, cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT,
+                           stdin=subprocess.DEVNULL, timeout=MAGIC_SECONDS, check=True)
+    except subprocess.TimeoutExpired:
+        raise ValueError(f"Magic did not finish the cell extraction in {MAGIC_SECONDS} s; see {folder}/magic.log")
+    except subprocess.CalledProcessError as error:
+        raise ValueError(f"Magic exited with {error.returncode}; see {folder}/magic.log")
+    texts = {}
+    for name in sorted(names):
+        path = os.path.join(folder, f"{name}.spice")
+        if not os.path.isfile(path):
+            raise ValueError(f"Magic wrote no netlist of {name}; see {folder}/magic.log")
+        with open(path) as handle:
+            texts[name] = subcircuit(handle.read(), name)
+    return texts
+
+
+def subcircuit(text, name):
+    """The lines of the one subcircuit called name in an extracted netlist."""
+    lines, inside, found = [], False, 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == name
+            found += inside
+        if inside:
+            lines.append(line.rstrip())
+        if fields and fields[0].lower() == ".ends":
+            inside = False
+    if found != 1 or not lines or lines[-1].split()[0].lower() != ".ends":
+        raise ValueError(f"extracted netlist of {name} holds {found} whole subcircuits, expected 1")
+    if not any(line[:1].upper() == "X" for line in lines):
+        raise ValueError(f"extracted netlist of {name} holds no device")
+    return lines
 
 
 def read_port_order(path):
@@ -222,7 +310,7 @@ def resolve(aliases, ports):
     return find
 
 
-def convert(verilog_path, spef_path, spice_path):
+def convert(verilog_path, spef_path, spice_path, cell_folder=None):
     with open(verilog_path) as handle:
         name, ports, aliases, cells = parse_module(handle.read())
     if sorted(ports) != sorted(PORTS):
@@ -232,12 +320,22 @@ def convert(verilog_path, spef_path, spice_path):
     order = read_port_order(kit_spice())
     find = resolve(aliases, ports)
 
+    cells = [cell for cell in cells if not PHYSICAL_ONLY.match(cell[1])]
+    used = sorted({cell for _, cell, _ in cells})
+    extracted = {}
+    if cell_folder:
+        extracted = extract_cells(used, cell_folder)
+        for cell, text in extracted.items():
+            fields = text[0].split()
+            if sorted(fields[2:]) != sorted(order.get(cell, [])):
+                raise ValueError(f"extracted {cell} has pins {fields[2:]}, the kit's netlist {order.get(cell)}")
+            order[cell] = fields[2:]
+
     lines = [
         f"* Generated by scripts/ctrl_spice.py from the routed netlist of {name} and its",
         "* extracted wiring capacitance, do not edit",
         f".subckt {name} {' '.join(PORTS)} vdd vss",
     ]
-    cells = [cell for cell in cells if not PHYSICAL_ONLY.match(cell[1])]
     wired, unused = set(), set()
     for instance, cell, pins in cells:
         if not cell.startswith("sky130_fd_sc_hd__"):
@@ -273,18 +371,22 @@ def convert(verilog_path, spef_path, spice_path):
         if value > 0:
             lines.append(f"cc_{net_name(first)}_{net_name(second)} {net_name(first)} {net_name(second)} {value:.4e}")
     lines.append(".ends")
-    used = sorted({cell for _, cell, _ in cells})
     lines.append("")
-    lines.append(f"* Kit cells used above, copied from {kit_spice()} at build time")
-    lines.extend(read_cell_text(kit_spice(), set(used)))
+    if extracted:
+        lines.append("* Kit cells used above, extracted by Magic from the kit's layouts at build time")
+        for cell in used:
+            lines.extend(extracted[cell])
+    else:
+        lines.append(f"* Kit cells used above, copied from {kit_spice()} at build time")
+        lines.extend(read_cell_text(kit_spice(), set(used)))
 
     with open(spice_path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: ctrl_spice.py ROUTED.v ROUTED.spef OUT.sp")
+    if len(sys.argv) not in (4, 5):
+        sys.exit("usage: ctrl_spice.py ROUTED.v ROUTED.spef OUT.sp [CELL_FOLDER]")
     try:
         convert(*sys.argv[1:])
     except (OSError, ValueError) as error:

@@ -143,3 +143,41 @@ def test_convert_other_ports(tmp_path):
     (tmp_path / "routed.spef").write_text(SPEF)
     with pytest.raises(ValueError, match="ports"):
         ctrl_spice.convert(tmp_path / "routed.v", tmp_path / "routed.spef", tmp_path / "ctrl.sp")
+
+
+# An extracted cell as Magic writes it: a header, the subcircuit and its capacitances.
+EXTRACTED = """\
+* NGSPICE file created from sky130_fd_sc_hd__clkinv_1.ext - technology: sky130A
+
+.subckt sky130_fd_sc_hd__clkinv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.3 as=0.1 ps=1.3 w=0.42 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2 pd=2.5 as=0.2 ps=2.5 w=1 l=0.15
+C0 A Y 0.0512f
+.ends
+"""
+
+
+def test_extracted_cell_keeps_devices_and_capacitance():
+    lines = ctrl_spice.subcircuit(EXTRACTED, "sky130_fd_sc_hd__clkinv_1")
+    assert lines[0].startswith(".subckt sky130_fd_sc_hd__clkinv_1 A VGND")
+    assert lines[-1] == ".ends"
+    assert any(line.startswith("C0 A Y") for line in lines)
+    # Diffusion is already there, so no junctions are added on top of it.
+    assert all(ctrl_spice.with_junctions(line) == line for line in lines)
+
+
+@pytest.mark.parametrize("text", [
+    EXTRACTED.replace(".ends\n", ""),
+    EXTRACTED.replace("sky130_fd_sc_hd__clkinv_1 A", "sky130_fd_sc_hd__clkinv_2 A"),
+    EXTRACTED + EXTRACTED,
+    "\n".join(line for line in EXTRACTED.splitlines() if not line.startswith("X")),
+])
+def test_extracted_cell_unreadable_fails(text):
+    with pytest.raises(ValueError):
+        ctrl_spice.subcircuit(text, "sky130_fd_sc_hd__clkinv_1")
+
+
+def test_cell_without_layout_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(ValueError, match="no layout"):
+        ctrl_spice.extract_cells(["sky130_fd_sc_hd__clkinv_1"], str(tmp_path / "cells"))
