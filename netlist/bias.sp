@@ -62,6 +62,11 @@ xsuinj vbp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.
 * start-up overshoot, so rdy follows the settling and not the peak current,
 * and the cascode keeps the end of the ramp from kicking vbp.
 xrdres vdd rs vss sky130_fd_pr__res_xhigh_po w=0.35 l=101 $ 750 kOhm
+* In power-down rs is tied to vdd. Left to the resistor alone, with the copy
+* off, the operating point had a second solution at -56 kV in one mismatch
+* sample, through the resistor's voltage coefficient against the node shunt,
+* and rdy never rose (note on the ready flag's operating point).
+xrdoff rs pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrdsrc rc vbp rs vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrdcas dly vcp rc vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrdclr dly st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
