@@ -40,35 +40,35 @@ CLK must run while EN is high. With the choppers frozen, a 1 mV input drives the
 
 rdy is the bias block's ready flag. The two synchroniser flip-flops and the clock-gate latch are cleared asynchronously while EN or rdy is low, so a short EN pulse, a clock stopped during disable and power-up with EN tied high all end in a full reset. ck passes whole CLK pulses only.
 
-While rst is high the virtual grounds sit at vgcm, the outputs are shorted to VDD/2, the CMFB capacitors keep their working charge and all four input-chopper gates are on, so Cin holds no differential charge. At release the virtual-ground reset opens first and the input chopper starts one dead time later. The input then enters as a closed-loop step, and the output is within 0.1% of final 48 to 72 us after EN (start-up row below).
+While rst is high the virtual grounds sit at vgcm, the CMFB capacitors keep their working charge, and all four gates of both the input chopper and the feedback chopper are on. The outputs and both feedback plates are then one node near VDD/2, so neither Cin nor Cfb holds a differential charge. At release the virtual-ground reset opens first and both choppers start one dead time later. The input then enters as a closed-loop step, and the output is within 0.1% of final 48 to 72 us after EN (start-up row below).
 
 ## Characteristics
 
-Figures from `signoff run signoff/ratchop.toml` on this machine (SIGNOFF PASS), at the three corners of the specification. "Transistors" is the whole circuit with the core extracted and the other blocks as schematics, "model" the Python model built from block runs of the same netlists at that corner. Mismatch rows give the range over the fixed-seed samples.
+Figures from the clean-clone CI runs on this machine named in the README's results (this commit for the mismatch, gain, function and model rows, the commit before for the rest), at the three corners of the specification. One run of the offset row at ff_85C_1v98 is lost to a solver flip of the logic and stands on the pending list. "Transistors" is the whole circuit with the core extracted and the other blocks as schematics, "model" the Python model built from block runs of the same netlists at that corner. Mismatch rows give the range over the fixed-seed samples.
 
 | Parameter | Conditions | Source | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | Limit |
 |---|---|---|---|---|---|---|
 | Output amplitude | 4 mV, 1 kHz, from enable | transistors | 397.4 mV | 394.1 mV | 397.2 mV | 377.6 to 423.7 mV |
 | Gain | 2 mV, 1 kHz, 500 Ohm arms | transistors | 39.94 dB | 39.87 dB | 39.94 dB | 39.5 to 40.5 dB |
 | Gain | the same, 3 samples | transistors | | 39.87 dB | | 39.7 to 40.3 dB (own row) |
-| Gain | 1 kHz | model | 39.98 dB | 39.93 dB | 39.97 dB | 39.5 to 40.5 dB (own row) |
-| Model against transistors | output amplitude, 2 mV, 1 kHz | model and transistors | 0.45% | 0.64% | 0.36% | 2% max |
+| Gain | 1 kHz | model | 39.96 dB | 39.90 dB | 39.95 dB | 39.5 to 40.5 dB (own row) |
+| Model against transistors | output amplitude, 2 mV, 1 kHz | model and transistors | 0.23% | 0.36% | 0.20% | 2% max |
 | Bandwidth | -3 dB | model | 28.3 kHz | 23.7 kHz | 33.9 kHz | |
 | Input noise | 10 Hz to 1 kHz, estimate from .noise | transistors | 23.9 nV/rtHz | 22.8 nV/rtHz | 26.8 nV/rtHz | 40 nV/rtHz max |
 | Input noise | 10 Hz to 1 kHz | model | 23.8 nV/rtHz | 22.9 nV/rtHz | 26.7 nV/rtHz | |
-| Offset, untrimmed | 10 samples | transistors | 0.40 to 2.33 uV | 0.38 to 2.04 uV | 0.004 to 2.74 uV | 50 uV max |
-| Offset, untrimmed | CLK duty 49.5% and 50.5%, 2 samples | transistors | 1.7 to 8.2 uV | | | 50 uV max |
-| Output ripple before trim | 10 samples, peak-to-peak differential | transistors | 4.9 to 129 mV | 4.4 to 112 mV | 4.9 to 152 mV | |
-| Output ripple after trim | 10 samples, code chosen on the model at tt_27C_1v80 | transistors | 0.97 to 10.5 mV | 1.2 to 29.6 mV | 2.8 to 14.9 mV | 50 mV max |
-| CMRR | 50 Hz, 10 samples, CLK duty 50.5% | model | 127.2 to 145.1 dB | | | 110 dB min (stretch) |
+| Offset, untrimmed | 10 samples | transistors | 0.33 to 2.11 uV | 0.36 to 2.40 uV | 0.55 to 2.41 uV (9 samples, one run lost to the solver, README) | 50 uV max |
+| Offset, untrimmed | CLK duty 49.5% and 50.5%, 2 samples | transistors | 0.33 to 2.13 uV | | | 50 uV max |
+| Output ripple before trim | 10 samples, peak-to-peak differential | transistors | 1.6 to 155 mV | 0.9 to 126 mV | 3.6 to 190 mV | |
+| Output ripple after trim | 10 samples, code chosen on the model at tt_27C_1v80 | transistors | 1.6 to 10.7 mV | 0.8 to 8.4 mV | 3.6 to 14.6 mV | 50 mV max |
+| CMRR | 50 Hz, 10 samples, CLK duty 50.5%, 5 kOhm arms | model | 123.7 to 143.6 dB | | | 110 dB min (stretch) |
 | Start-up | enable to 0.1% of final, ±4 mV DC | transistors | 57.5 to 61.5 us | 67.5 to 71.5 us | 47.5 to 51.5 us | 100 us max |
 | Ripple 100 us after enable | 4 mV DC | transistors | 5.9 mV | 4.5 mV | 6.7 mV | 50 mV max |
 | Supply current | enabled | transistors | 91.8 uA | | | 200 uA max |
-| Power-down current | EN low, clock running | transistors | | | 0.185 uA | 1 uA max |
-| Phase margin | held phase, worst of differential and common mode | transistors | 73.6 deg | 76.0 deg | 70.2 deg | 55 deg min |
+| Power-down current | EN low, clock running | transistors | | | 0.216 uA | 1 uA max |
+| Phase margin | held phase, worst of differential and common mode | transistors | 73.6 deg | 74.3 deg | 73.4 deg | 55 deg min |
 | Bias start-up | EN step and supply ramp | transistors | 4.5 us | 5.5 us | 4.0 us | 10 us max |
 
-The offset at the CLK duty limits over ten samples at every corner, the trim at the crossings of the passives, and every other crossing of the ranges are in the README's records. The ripple after trim at ss_n40C_1v62 is highest for a sample whose offset current lies half a DAC step from two codes.
+The offset at the CLK duty limits over ten samples at every corner, the trim at the crossings of the passives, and every other crossing of the ranges are in the README's records. The ripple after trim follows the model built at each corner within 3 mV plus 20% in every sample (own row ripple_model), and the trim on 100 samples at the slow and fast corners is in the README's records.
 
 ## Gain against bridge resistance
 
@@ -156,22 +156,23 @@ The DAC step is about 100 nA, and its reference goes as 1/R like the input pair'
 
 ## Sequencing logic
 
-The logic (`rtl/ratchop_ctrl.sv`) maps onto ten cells of sky130_fd_sc_hd: two flip-flops, the clock-gate latch, six gates and a tie cell. It is simulated as transistors in every whole-circuit run, and checked on its own as RTL and as a routed block.
+The logic (`rtl/ratchop_ctrl.sv`) is synthesised to sky130_fd_sc_hd and placed and routed by the kit's stock OpenROAD flow in `make build`. The routed block holds 28 cells: two flip-flops, the clock-gate latch, six gates and a tie cell, a clock tree of seven clkbuf_2 cells, delay buffers on en, rdy and ck, buffers on pd and rst, and six delay cells that hold every path from the capture flip-flop for at least 2 ns. Its netlist, with the extracted capacitance of its wiring and each cell as extracted from the kit's layout, is simulated as transistors in every whole-circuit run, and the block is checked on its own as RTL and as routed.
 
 | Check | Result |
 |---|---|
-| self-checking testbench in Icarus: every row of the sequencing table, EN and rdy pulses shorter than a period in either clock phase, rdy falling while running, the clock stopped during disable, whole ck pulses | 0 failures |
+| self-checking testbench in Icarus: every row of the sequencing table, EN and rdy pulses shorter than a period in either clock phase, rdy falling while running, the clock stopped during disable, whole ck pulses, the gate enable changing only while CLK is low | 0 failures |
 | reset test in Icarus from an unknown state, every input driven | 0 unknown outputs |
 | stock OpenROAD flow (sky130hd), routed | 0 violations |
-| worst setup slack, slow and fast corners, 5% derate | 2.478 ns |
-| worst hold slack, the same | 0.192 ns |
+| worst setup slack, slow and fast corners, 5% derate | 2.571 ns |
+| worst hold slack, the same | 0.197 ns |
+| rst release against the first rising ck edge, routed logic as transistors (`ctrl` bench, three corners, within ±5 ns) | 0.28, 0.26 and 0.12 ns at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98 |
 
-The logic figures are from the `logic` bench of the sign-off run of the characteristics table, and the flow figures from `make flow`, which places and routes the gate netlist of `make build`.
+The timing fails on any unconstrained end, and unless the clock gate's enable is timed by its data check and launched by a falling CLK edge. rst and ck must both leave within 5 ns of the CLK edge that releases the reset, which bounds the skew on which the clock generator's reset hold rests. The logic and ctrl figures are from the clean-clone CI run of the commit before the ready-flag switch (the logic is the same), and the flow figures from `make build` of this commit.
 
 ## Known limits
 
 - The NMOS sinks keep only about 45 mV above saturation at ff_85C_1v98 in the held phase, against 155 mV at tt_27C_1v80 (`stability` bench, sat_margin_mv, in the sign-off run above).
 - The noise figure is an estimate from .noise in a held phase, folded over the odd harmonics of the chopping frequency, because ngspice has no periodic noise analysis.
-- In the whole-circuit runs the transistor model of the sequencing logic has taken its other state within one time step, an effect of the simulator (design notes). Every transient bounds its step at 50 ns, shunts every node with 100 GOhm and holds Newton's method to vntol=1e-7 and abstol=1e-13, which removed the last case met. Every whole-circuit bench still fails if rst rises again after its release, so such a run would fail instead of printing a low figure.
+- ngspice can step over the latches of the logic's cells. Where a CLK edge fell between two time points, the flip-flops settled in either state, and inside an edge a latch could flip with its inputs steady. The benches put every CLK and EN edge on a time grid that the simulator's breakpoints hit exactly, the SDC holds every path from the capture flip-flop for 2 ns, and the cells are simulated as extracted from the kit's layouts. Every whole-circuit bench still fails if a CLK edge goes unresolved, if rst rises again, if ck misses a pulse, or if rst is released on any edge other than the one after EN and rdy are captured, so such a run fails instead of printing a figure (design notes).
 - Only the core is drawn. The other blocks are simulated as schematics with estimated wire loads.
-- The model's CMRR leaves out the charge that the input chopper's switches inject, and takes the CLK duty at its limit of 50.5%.
+- The model's CMRR takes the CLK duty at its limit of 50.5% and bridge arms of 5 kOhm. The input chopper's injection against common mode is taken from a clocked block run, and the transistor record at two common modes agrees with it in size within a factor of two (README, Records).

@@ -25,3 +25,12 @@ rst falls at most 0.12 ns after ck rises, far inside the two delay stages that t
 | ff_85C_1v98 | 0.020 ns | 0.32 mV | 13.2 mV | 20.6 ns |
 
 At the bound that the SDC sets on ck and rst (5 ns either way) the dip stayed at 13.2 mV at ff_85C_1v98 and 11.6 mV at ss_n40C_1v62 (`--at rst_skew=-5n` and `5n`).
+
+## Hold delays and extracted cells
+
+Two later changes to the logic's netlist, both for the flip-flops' states in ngspice (note on the logic and the time step):
+
+- The SDC holds every path from captured for at least 2 ns, and the flow inserts six dlygate4sd3 cells on it, so the routed block holds 28 cells.
+- Each cell is now the kit's layout as Magic extracts it, with its own wiring capacitance, in place of the kit's cell netlist with junctions added. `make build` runs that extraction in `build/ctrl/cells` under a time limit.
+
+The ck and rst skew in the `ctrl` bench is then 0.28, 0.26 and 0.12 ns at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98 (`signoff sim signoff/ratchop.toml ctrl`, schematic), against 0.063, 0.12 and 0.020 ns in the table above, and is kept as the own row ctrl_release_skew.

@@ -57,11 +57,17 @@ A deck of the logic alone with the same clock (scratch, ff_n40C_1v62, 200 ns bou
 
 Fix: the fixture rounds every edge time of the clock and of EN to a whole number of 2^-40 s (0.91 ps), so that the breakpoint arithmetic is exact. The period then differs from 10 us by 26 parts per billion. The deck of the logic alone resolved every one of its 240 edges (a time point on the start and the end, a first step of 0.2 ns) at step bounds of 50 ns, 200 ns, 400 ns and 1 us, and did not reset itself, while the decimal clock failed at 200 ns and at 1 us on the same three edges. The posts of the whole-circuit benches now fail when any CLK edge of the run is not resolved in this way, besides a second reset and a missed ck pulse.
 
-With the fix, the two cases of the design review ran clean with the step bounded at 200 ns and the project's options (records `upset_amp` and `enable_pulse`, routed logic, core extracted, other blocks schematic): at ff_n40C_1v62 the 2 mV input gave 39.924 dB with one release at 12.5 us, and at ss_n40C_1v62 the amplifier restarted after the 200 ns EN pulse with one release at 112.5 us, ck running through every period to the end, and its output within 0.1% of final 71.3 us after EN returned (394.48 mV). Before the fix the first case read 39.64 dB in the design review. The second case did not fail before the fix in our runs, with the EN pulse at 101, 103.5, 111, 131 and 151 us.
+With the fix, the two cases of the design review ran clean with the step bounded at 200 ns and the project's options (records `upset_amp` and `enable_pulse`, routed logic, core extracted, other blocks schematic): at ff_n40C_1v62 the 2 mV input gave 39.924 dB with one release at 12.5 us, and at ss_n40C_1v62 the amplifier restarted after the 200 ns EN pulse with one release at 112.5 us, ck running through every period to the end, and its output within 0.1% of final 71.3 us after EN returned (394.48 mV). Before the fix the first case read 39.64 dB in the design review. The second case did not fail before the fix in our runs, with the EN pulse at 101, 103.5, 111, 131 and 151 us. Repeated on the final logic netlist (hold delays, cells as extracted), the two records gave 39.922 dB with one release at 12.5 us, and a restart with one release at 112.5 us and the output within 0.1% of final 71.3 us after EN returned (394.31 mV).
 
-## A form that is still open
+## Two forms inside a resolved edge
 
-The truncation error estimate also passes over the flip-flops inside a resolved edge. Each capacitance in a cell holds far less than ngspice's charge floor (chgtol, 1e-14 C, about 6 fF at 1.8 V), so the estimate never asks for steps short enough to follow a latch, and the steps through the edge stay near 0.05 to 0.4 ns, several time constants of the latches. At the first rising CLK edge after a reset released while CLK is low, the `ctrl` bench (logic alone, 10 ns bound) then released rst one period early, at 2.5 us in place of 12.5 us: with the routed logic at tt_27C_1v80 and ff_85C_1v98, and with the Yosys netlist at ff_85C_1v98. The same decks with a 10 ps bound (scratch, the first 2.6 us) kept both flip-flops at 0 through that edge, so the circuit is right and the solver is not. The cells extracted from the kit's layouts moved the early release to another edge in one run of the logic alone at ff_85C_1v98 and left it out in another. The whole-circuit runs of this note released on the right edge, since there rdy rises while CLK is high. No change to the netlist or its drive that we tried removes this form, and a smaller step or charge floor would be a simulator setting, so it is listed and not fixed.
+The truncation error estimate also passes over the flip-flops inside a resolved edge. Each capacitance in a cell holds far less than ngspice's charge floor (chgtol, 1e-14 C, about 6 fF at 1.8 V), so the estimate never asks for steps short enough to follow a latch, and the steps through the edge stay near 0.05 to 0.4 ns, several time constants of the latches. The CI run of the commit that added the release-edge check to the posts failed on this at ff_85C_1v98: the offset and trim benches of mismatch sample 4 released rst at 2.501 us with EN and rdy high at 2.486 us, and the start-up bench released it at 7.501 us with EN and rdy high at 2.552 us, each a half or a whole period early. The logic alone in the `ctrl` bench did the same at tt_27C_1v80 and ff_85C_1v98, where ck also started a period before the release (release_skew_ns 10000). The same decks with a 10 ps bound (scratch, the first 2.6 us) kept both flip-flops at 0 through that edge, so the circuit was right and the solver was not. Two causes were found, and each has its fix in the logic's netlist.
+
+A race inside the edge. captured changes on the falling CLK edge, on which the release flip-flop's master opens and its slave closes, and on the rising edge the clock-gate latch closes. Each cell orders its own two latches within tens of picoseconds, and a step over those picoseconds let captured through on the edge that launched it, or on the edge that closed its reader. Fix: the SDC gives every path from captured at least 2 ns (set_min_delay through that net), the length of the CLK edge at whose end the solver always stops, so each reader has closed before captured reaches it. The flow inserts six dlygate4sd3 cells on that path, and the routed block holds 28 cells. Setup slack stays 2.571 ns and hold slack 0.197 ns (`make build`). In the `ctrl` bench ck and rst then both leave on the edge at 12.5 us, 0.11 to 0.28 ns apart at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98, and the own row ctrl_release_skew holds that skew within the 5 ns that the SDC bounds.
+
+A latch flipping with its inputs steady. With the hold delays in place, sample 4 at ff_85C_1v98 still released rst at 7.501 us in the offset and trim benches (EN and rdy high at 2.59 us), and sample 10 did in the trim bench. The offset deck of sample 4 was rerun with the run folder's start-up file and the logic's nets saved (scratch, 205 us, one thread). At 7.50077 us, 0.77 ns into the falling CLK edge, the clock tree's first buffer was at its threshold while the release flip-flop's own clock pin still sat at 1.98 V. In one step of 0.17 ns the flip-flop's master latch, closed, with its data at 0 and its clear high, went from 1.98 V to 0.48 V, the transparent slave passed it, and rst fell at 7.5009 us. Nothing at the cell's pins asked for it: with the kit's cell netlists the latch nodes carry under a femtofarad each, so over a step of 0.17 ns the integration formula keeps almost no memory of the latch's state, and Newton's method, swinging the clock tree's nodes while that buffer is at its threshold, walked the latch into its other state and settled there.
+
+Fix: `scripts/ctrl_spice.py` takes every cell of the routed block as Magic extracts it from the kit's layout with every capacitance (ext2spice cthresh 0), the lead of the design review, in place of the kit's cell netlists with added junctions. The cell's own wiring then loads each latch node with its coupling to the neighbouring nodes, as the routed block's extraction would. The same deck of sample 4 released rst at 12.5016 us, and the trim and offset benches at ff_85C_1v98 ran clean in all ten samples (`signoff sim signoff/ratchop.toml trim --corner ff_85C_1v98 --samples 10`: ripple 0.17 to 13.2 mV, ripple_model_fraction at most 0.29; `offset` with its duty cases, 30 runs: 0.06 to 1.92 uV at 50% duty, 0.69 to 19.2 uV at 49.5% and 50.5%). This does not prove that ngspice can never pick the other state of a latch, so the posts still fail on an unresolved CLK edge, a second reset, a missed ck pulse or a release on any other edge, and the records of 100 samples (README, Records) say how often that still happens.
 
 ## The step bound after the fix
 
