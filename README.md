@@ -69,10 +69,10 @@ The sequencing logic is synthesised by `scripts/synth_ctrl.tcl` (the flow's own 
 | Row | Limit | ss_n40C_1v60 | ff_n40C_1v95 | Figure |
 |---|---|---|---|---|
 | flow_violations | at most 0 | 0 | 0 | 0 |
-| flow_setup | at least 0 ns | 2.478 ns | 4.160 ns | 2.478 ns |
-| flow_hold | at least 0 ns | 0.604 ns | 0.192 ns | 0.192 ns |
+| flow_setup | at least 0 ns | 2.571 ns | 4.199 ns | 2.571 ns |
+| flow_hold | at least 0 ns | 0.616 ns | 0.197 ns | 0.197 ns |
 
-The corners are the kit's Liberty files, the nearest to the slow and fast corners of the specification. The figures are from `make flow`, and the `flow` bench of the clean-clone CI run gave the same. The worst setup slack is the reset release, which must reach rst within 5 ns of the CLK edge. The worst hold slack is the clock-gate check on the AND gate that makes ck, and the 2 ns holds from the capture flip-flop are met with 0.27 ns (release flip-flop) and 0.35 ns (clock-gate latch) to spare at the fast corner (`make build`). The latch and that check are described in the design notes on the latch's borrowed time and on the gating check.
+The corners are the kit's Liberty files, the nearest to the slow and fast corners of the specification. The figures are from `make build` of this commit (its flow run, timed at both corners). The worst setup slack is the reset release, which must reach rst within 5 ns of the CLK edge. The worst hold slack is the clock-gate check on the AND gate that makes ck, and the 2 ns holds from the capture flip-flop are met with 0.27 ns (release flip-flop) and 0.35 ns (clock-gate latch) to spare at the fast corner (`make build`). The latch and that check are described in the design notes on the latch's borrowed time and on the gating check.
 
 ## Use
 
