@@ -21,11 +21,11 @@ The input pair and the three choppers are drawn as one common-centroid block, `c
 
 | Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|---|
-| function_typical: output, 4 mV 1 kHz from enable | 377.6 to 423.7 mV | 397.3 mV | | |
+| function_typical: output, 4 mV 1 kHz from enable | 377.6 to 423.7 mV | 397.3 mV |  |  |
 | function: the same at every corner | 377.6 to 423.7 mV | 397.3 mV | 394.0 mV | 397.1 mV |
 | gain at 1 kHz, 2 mV | 39.5 to 40.5 dB | 39.94 dB | 39.87 dB | 39.94 dB |
 | gain_margin (own row) | 39.7 to 40.3 dB | 39.94 dB | 39.87 dB | 39.94 dB |
-| gain_mismatch, 3 samples (own row) | 39.7 to 40.3 dB | | 39.86 to 39.87 dB | |
+| gain_mismatch, 3 samples (own row) | 39.7 to 40.3 dB |  | 39.86 to 39.87 dB |  |
 | gain_bridge, 5 kOhm arms (own row) | 39.5 to 40.5 dB |  | 39.69 dB |  |
 | noise, 10 Hz to 1 kHz (estimate from .noise) | at most 40 nV/rtHz | 23.9 | 22.8 | 26.8 |
 | offset, untrimmed, 10 samples | at most 50 uV | 0.33 to 2.11 uV | 0.36 to 2.40 uV | 0.55 to 2.41 uV in 9 samples; sample 7 failed (pending, T2a) |
@@ -46,19 +46,18 @@ The input pair and the three choppers are drawn as one common-centroid block, `c
 | clk_dead_p (own row) | 10 to 30 ns | 16.1 ns | 22.8 ns | 12.9 ns |
 | clk_overlap_f, clk_overlap_f_max (own rows) | 1 to 3 ns | 1.77 ns | 2.34 ns | 1.48 ns |
 | clk_reset, CHin and CHfb gate droop in reset (own row) | at most 0.18 V | 0.97 mV | 0.79 mV | 1.12 mV |
-| offset_hot, 3 samples (own row) | at most 50 uV | | | 0.64 to 0.83 uV |
+| offset_hot, 3 samples (own row) | at most 50 uV |  |  | 0.64 to 0.83 uV |
 | ctrl_ck_stopped_high, ck after EN falls with CLK high (own row) | at most 0.18 V | 8 nV | 5 nV | 158 nV |
 | ctrl_release_skew, rst against the first ck edge, logic alone (own row) | -5 to 5 ns | 0.28 ns | 0.26 ns | 0.12 ns |
 | model: model against transistors, output amplitude, 2 mV 1 kHz | at most 2% | 0.23% | 0.36% | 0.20% |
-| model_bridge, the same with 5 kOhm arms (own row) | at most 2% | | 0.35% (previous commit) | |
+| model_bridge, the same with 5 kOhm arms (own row) | at most 2% |  | 0.35% |  |
 | model_gain, model from block runs alone (own row) | 39.5 to 40.5 dB | 39.96 dB | 39.90 dB | 39.95 dB |
 | cmrr at 50 Hz, model with mismatch, 5 kOhm arms, 10 samples (stretch) | at least 110 dB | 123.7 to 143.6 dB (124.6 to 151.1 dB at 500 Ohm) | | |
-| offset_duty, CLK duty 49.5% and 50.5%, 2 samples (own row) | at most 50 uV | 5.2 to 8.5 uV | | |
-| offset_duty, CLK duty 49.5% and 50.5%, 2 samples (own row) | at most 50 uV | 0.33 to 2.13 uV | | |
+| offset_duty, CLK duty 49.5% and 50.5%, 2 samples (own row) | at most 50 uV | 0.3 to 2.1 uV | | |
 | logic_bench, failed checks of the Icarus testbench | 0 | 0 | | |
 | logic_reset, unknown outputs after reset | 0 | 0 | | |
 
-All figures of `signoff/ratchop.toml` are from the clean-clone `.ci/run` of this commit on this machine, and startup_rchigh from its run of `signoff/crossings.toml` beside it. The mismatch rows, the gain, function and model rows come from that run's folders (this commit, read while its planted faults were still running at the time of writing; its verdict is in the Run time section). The rows of corners without mismatch that this commit does not touch (noise, start-up, supply, power-down, stability, bias, clock generator, logic alone) and model_bridge are from the clean-clone run of the commit before, which differs only by the ready flag's power-down switch. The previous commit's run failed on the ready-flag case of the design review (T9) and on time-outs while the machine ran the trim records beside it. signoff labels the rows "met on the schematic" because the blocks other than the core have no layout. The model rows come from the model built from block runs at each corner, core extracted, and the model rows also from one whole-circuit run each. The flow rows are in the next section. The planted faults were caught in that run: `clkgen_no_reset_hold` and `clkgen_p_hold_one_phase` by clk_reset, `ota_boost_behind_chopper` by offset_hot, `caps_two_feedback_units` by model_gain, `ratchop_ctrl_sync_clear` and `ratchop_ctrl_gate_polarity` by logic_bench (in the run of the commit before: clk_reset 1.64 to 2.00 V, offset_hot up to 103.8 uV, model_gain 34.16 to 34.24 dB, logic_bench 53 and 167 failed checks), and `core_cross_swapped` by LVS in `signoff/core.toml`.
+All figures of `signoff/ratchop.toml` are from the clean-clone `.ci/run` of this commit on this machine, and startup_rchigh from its run of `signoff/crossings.toml` beside it. The run's spec check failed only on the offset run of sample 7 at ff_85C_1v98, now on the pending list; its planted faults were still running when this was written. signoff labels the rows "met on the schematic" because the blocks other than the core have no layout. The model rows come from the model built from block runs at each corner, core extracted, and the model rows also from one whole-circuit run each. The flow rows are in the next section. The planted faults were caught in that run: `clkgen_no_reset_hold` and `clkgen_p_hold_one_phase` by clk_reset, `ota_boost_behind_chopper` by offset_hot, `caps_two_feedback_units` by model_gain, `ratchop_ctrl_sync_clear` and `ratchop_ctrl_gate_polarity` by logic_bench (in the run of the commit before, b75d61f: clk_reset 1.64 to 2.00 V, offset_hot up to 103.8 uV, model_gain 34.16 to 34.24 dB, logic_bench 53 and 167 failed checks), and `core_cross_swapped` by LVS in `signoff/core.toml`.
 
 The ripple after trim at ss_n40C_1v62 reached 29.6 mV in sample 2 in the run before this one, against 10.4 mV on the model at that corner. That was not the trim: Cfb left reset holding the output difference, whose charge only Rb removed (section Trim, and the note on Cfb left holding the output difference). The row ripple_model now holds every sample of the ripple row within 3 mV plus 20% of the model built at the corner being judged.
 

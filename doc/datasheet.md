@@ -44,7 +44,7 @@ While rst is high the virtual grounds sit at vgcm, the CMFB capacitors keep thei
 
 ## Characteristics
 
-Figures from the clean-clone CI runs on this machine named in the README's results (this commit for the mismatch, gain, function and model rows, the commit before for the rest), at the three corners of the specification. One run of the offset row at ff_85C_1v98 is lost to a solver flip of the logic and stands on the pending list. "Transistors" is the whole circuit with the core extracted and the other blocks as schematics, "model" the Python model built from block runs of the same netlists at that corner. Mismatch rows give the range over the fixed-seed samples.
+Figures from the clean-clone CI run on this machine named in the README's results, at the three corners of the specification. One run of the offset row at ff_85C_1v98 is lost to a solver flip of the logic and stands on the pending list. "Transistors" is the whole circuit with the core extracted and the other blocks as schematics, "model" the Python model built from block runs of the same netlists at that corner. Mismatch rows give the range over the fixed-seed samples.
 
 | Parameter | Conditions | Source | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | Limit |
 |---|---|---|---|---|---|---|
@@ -167,7 +167,7 @@ The logic (`rtl/ratchop_ctrl.sv`) is synthesised to sky130_fd_sc_hd and placed a
 | worst hold slack, the same | 0.197 ns |
 | rst release against the first rising ck edge, routed logic as transistors (`ctrl` bench, three corners, within ±5 ns) | 0.28, 0.26 and 0.12 ns at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98 |
 
-The timing fails on any unconstrained end, and unless the clock gate's enable is timed by its data check and launched by a falling CLK edge. rst and ck must both leave within 5 ns of the CLK edge that releases the reset, which bounds the skew on which the clock generator's reset hold rests. The logic and ctrl figures are from the clean-clone CI run of the commit before the ready-flag switch (the logic is the same), and the flow figures from `make build` of this commit.
+The timing fails on any unconstrained end, and unless the clock gate's enable is timed by its data check and launched by a falling CLK edge. rst and ck must both leave within 5 ns of the CLK edge that releases the reset, which bounds the skew on which the clock generator's reset hold rests. The logic and ctrl figures are from the clean-clone CI run of the README's results, and the flow figures from `make build` of the same commit.
 
 ## Known limits
 
