@@ -33,13 +33,19 @@ SPEF_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
 # the release flip-flop's master latch at a CLK edge with its data, clock and
 # clear steady (note on the logic and the time step). Each cell used is
 # therefore extracted by Magic from the kit's own layout with every
-# capacitance, as a routed block's extraction would give it.
+# capacitance, as a routed block's extraction would give it. This lowered the
+# flips at ff_85C_1v98 from 2 in 10 runs to about 1 in 25 and did not remove
+# them, so the posts still fail a run with a release on the wrong edge.
 MAGIC_SECONDS = 300
 
 
-def kit_spice():
+def kit_file(*parts):
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    return os.path.join(root, "sky130A", *parts)
+
+
+def kit_spice():
+    return kit_file("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 
 def micrometres(value):
@@ -77,11 +83,6 @@ def read_cell_text(path, names):
             if fields and fields[0].lower() == ".ends":
                 keep = False
     return text
-
-
-def kit_file(*parts):
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return os.path.join(root, "sky130A", *parts)
 
 
 def extract_cells(names, folder):
