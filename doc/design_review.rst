@@ -267,3 +267,8 @@ The signed-off design was read block by block with its model, trim, logic and fl
      - Serious
      - A PMOS switch ties that source to VDD in power-down, so the operating point has only the right solution (note on the ready flag's operating point).
      - The same deck: rdy high by 3 us; rows bias_startup (1.88 to 5.47 us) and powerdown (0.216 uA) after the fix (``signoff sim``, schematic).
+   * - T10
+     - Unloaded outputs leave the common-mode loop with little or no margin, and an overload to the rails at ss_n40C_1v62 can hold the outputs there until EN falls.
+     - Minor
+     - The datasheet states both.
+     - Not covered by a bench.

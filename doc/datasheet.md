@@ -26,7 +26,9 @@ The input pair and the three choppers form one drawn block, the core, laid out i
 | Differential input | -4 | | 4 | mV |
 | Input common mode | | VDD/2 | | V |
 | Bridge resistance, each arm | 0 | 500 | 5000 | Ohm |
-| Load, each output to VSS | | 5 | | pF |
+| Load, each output to VSS | 5 | 5 | | pF |
+
+The output common-mode loop is compensated by this load, so neither output may be loaded with less than 5 pF, and every figure in this datasheet is for 5 pF. An input beyond full scale that drives the outputs to their limits can leave them held there at ss_n40C_1v62 after the input returns, until EN is taken low.
 
 CLK must run while EN is high. With the choppers frozen, a 1 mV input drives the outputs to the rails within about 1 ms (hand analysis, not simulated).
 
