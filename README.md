@@ -57,7 +57,7 @@ The input pair and the three choppers are drawn as one common-centroid block, `c
 | logic_bench, failed checks of the Icarus testbench | 0 | 0 | | |
 | logic_reset, unknown outputs after reset | 0 | 0 | | |
 
-All figures of `signoff/ratchop.toml` are from the clean-clone `.ci/run` of commit a941000 on this machine, and startup_rchigh from its run of `signoff/crossings.toml` beside it. That run's spec check failed on the offset run of sample 7 at ff_85C_1v98 and on the flow bench, whose Yosys run did not end within its 300 s limit (the flow rows below are from `make build`); both stand on the pending list with their reasons. The clean-clone run of 5080b20, on the same netlists, gave the same worst figure for every row and failed the same offset run, and its flow bench ended with the figures of `make build`. Its six planted faults were all caught. signoff labels the rows "met on the schematic" because the blocks other than the core have no layout. The model rows come from the model built from block runs at each corner, core extracted, and the model rows also from one whole-circuit run each. The flow rows are in the next section. The planted faults were caught in that run: `clkgen_no_reset_hold` and `clkgen_p_hold_one_phase` by clk_reset, `ota_boost_behind_chopper` by offset_hot, `caps_two_feedback_units` by model_gain, `ratchop_ctrl_sync_clear` and `ratchop_ctrl_gate_polarity` by logic_bench (in the run of the commit before, b75d61f: clk_reset 1.64 to 2.00 V, offset_hot up to 103.8 uV, model_gain 34.16 to 34.24 dB, logic_bench 53 and 167 failed checks), and `core_cross_swapped` by LVS in `signoff/core.toml`.
+All figures of `signoff/ratchop.toml` are from the clean-clone `.ci/run` of commit a941000 on this machine, and startup_rchigh from its run of `signoff/crossings.toml` beside it. That run's spec check failed on the offset run of sample 7 at ff_85C_1v98 and on the flow bench, whose Yosys run did not end within its 300 s limit (the flow rows below are from `make build`); both stand on the pending list with their reasons. The clean-clone run of 5080b20 gave the same worst figure for every row and failed the same offset run, and its flow bench ended with the figures of `make build`. Its six planted faults were all caught. signoff labels the rows "met on the schematic" because the blocks other than the core have no layout. The model rows come from the model built from block runs at each corner, core extracted, and the model rows also from one whole-circuit run each. The flow rows are in the next section. The planted faults were caught in that run: `clkgen_no_reset_hold` and `clkgen_p_hold_one_phase` by clk_reset, `ota_boost_behind_chopper` by offset_hot, `caps_two_feedback_units` by model_gain, `ratchop_ctrl_sync_clear` and `ratchop_ctrl_gate_polarity` by logic_bench (in the run of the commit before, b75d61f: clk_reset 1.64 to 2.00 V, offset_hot up to 103.8 uV, model_gain 34.16 to 34.24 dB, logic_bench 53 and 167 failed checks), and `core_cross_swapped` by LVS in `signoff/core.toml`.
 
 The ripple after trim at ss_n40C_1v62 reached 29.6 mV in sample 2 in the run before this one, against 10.4 mV on the model at that corner. That was not the trim: Cfb left reset holding the output difference, whose charge only Rb removed (section Trim, and the note on Cfb left holding the output difference). The row ripple_model now holds every sample of the ripple row within 3 mV plus 20% of the model built at the corner being judged.
 
@@ -222,7 +222,7 @@ Every run uses Gear integration with the step bounded at 200 ns (the bench fixtu
 | `.ci/run` on a clean clone with an empty HOME, the three configurations side by side | commit b75d61f: 2 h 22 min, 530 CPU minutes (user and system time of all its processes), with the trim records on six cores beside it; SIGNOFF FAIL on the ready-flag case (T9) and on three time-outs (a 1.2 ms run at ff_85C_1v98, the model bench, Yosys in the flow bench) that the load caused. Commit a941000 on a quiet machine: 1 h 13 min, 431 CPU minutes; SIGNOFF FAIL on the offset run of sample 7 at ff_85C_1v98 and the flow bench's Yosys time-out, both now on the pending list |
 | `.ci/run` on a clean clone of 5080b20 with an empty HOME and no standard input, alone on the machine, under `/usr/bin/time -v` | 1 h 06 min 28 s, 436 CPU minutes (25982 s user and 205 s system time); exit 0, SIGNOFF PASS for core and crossings, SIGNOFF OPEN for ratchop on the pending offset run of sample 7 at ff_85C_1v98 alone |
 
-The cells as Magic extracts them cost a whole-circuit run 20 to 30% more time than the kit's cell netlists did. CI is therefore over the budget of 200 CPU minutes on this machine and nothing has been cut yet: the whole-circuit runs of the model bench repeat the `amp` runs of the gain rows, and the trim bench builds each sample's model at tt_27C_1v80 once for each corner, which are the first places to share.
+The cells as Magic extracts them cost a whole-circuit run 20 to 30% more time than the kit's cell netlists did. CI is therefore over its budget of 30 minutes and 200 CPU minutes on this machine and nothing has been cut yet: the whole-circuit runs of the model bench repeat the `amp` runs of the gain rows, and the trim bench builds each sample's model at tt_27C_1v80 once for each corner, which are the first places to share.
 
 ## Repository
 
